@@ -1,0 +1,4 @@
+// sky130_cq_mv__fill_4: no logic (fill cell); power pins only in the layout
+`timescale 1ns/1ps
+module sky130_cq_mv__fill_4 ();
+endmodule

@@ -1,0 +1,25 @@
+# Shared by every Magic script: template constants, cell search path, helpers.
+# Scripts take their arguments from the environment (CQ_*), as Magic's batch mode has no argv.
+set cq_root [file normalize [file join [file dirname [info script]] .. ..]]
+source $cq_root/tech/template.tcl
+# A damaged copy in build/ (CQ_EXTRA_PATH) shadows the source cell of the same name.
+set cq_search [lsort [glob -nocomplain -type d $cq_root/cells/*]]
+if {[info exists env(CQ_EXTRA_PATH)]} { set cq_search [concat [list $env(CQ_EXTRA_PATH)] $cq_search] }
+path search [join $cq_search " "]
+
+proc cq::arg {name} {
+    global env
+    if {![info exists env($name)]} { puts stderr "error: $name is not set (the Makefile sets it)"; exit 2 }
+    return $env($name)
+}
+# Open a cell from an explicit .mag path (damaged copies live in build/, not in cells/).
+proc cq::open_mag {path} {
+    if {![file exists $path]} { puts stderr "error: $path: no such layout"; exit 2 }
+    addpath [file dirname $path]
+    magic::load [file rootname [file tail $path]]
+    select top cell
+}
+proc cq::result {file status detail} {
+    file mkdir [file dirname $file]
+    set f [open $file w]; puts $f "$status $detail"; close $f
+}

@@ -1,0 +1,47 @@
+# Row template of sky130_cq_mv: the one place these numbers live.
+# All lengths in um. Every script sources this file; docs/template.md explains each value.
+namespace eval cq {
+    variable lib          sky130_cq_mv
+    variable site         cq_mv_site      ;# the library's own SITE
+    variable site_width   0.48
+    variable row_height   4.07            ;# 11 met1 tracks of 0.37
+    variable m1_pitch     0.37
+    variable m1_offset    0.185
+    variable tracks       11
+    variable li1_pitch    0.48            ;# one li1 track per site, pins sit on them
+    variable li1_offset   0.24
+    variable vdd          3.3
+
+    # power rails: met1 centred on the row edge, li1 strap under it, one mcon per site
+    variable rail_width   0.48
+    variable li_rail_width 0.17
+
+    # wells and implants (cell in N orientation, VGND at y = 0)
+    variable nwell_bottom 1.90            ;# mvndiff top <= 1.56 (0.34), mvpdiff bottom >= 2.23 (0.33)
+    variable nwell_top    4.40            ;# overhang past the VPWR edge: ntap enclosure 0.33 (diff/tap.19)
+    variable implant_split 1.90           ;# nsdm below, psdm above, both drawn to the cell edges
+    # thick-oxide implants drawn as mask hints so neighbours merge (width/space 0.7 each)
+    variable hvi_box      {0 0 W 4.07}     ;# whole cell
+    variable hvntm_top    1.745            ;# ndiff top limit 1.56 + hvntm enclosure 0.185
+    variable hvntm_tap_bottom 0.73         ;# tap cell: keep HVNTM 0.185 off the p tap (top 0.545)
+
+    # device area (fixed edges; widths grow toward the middle)
+    variable ndiff_bottom 0.30
+    variable pdiff_top    3.80
+    variable diff_edge_margin 0.16        ;# half of mv diff spacing 0.30 (+0.01)
+    variable gate_length_min 0.50
+    variable diff_width_min  0.42         ;# mv gate width
+
+    # taps: LU.2/LU.3 allow 15 um from any diffusion to a tap
+    variable lu_distance  15.0
+    variable tap_spacing  28.0            ;# tap-to-tap pitch in a row (each device <= 14 um from a tap)
+    variable tap_inset    0.33            ;# tap diffusion from the cell's vertical edges
+    variable tap_edge     0.135           ;# tap diffusion from the rail edge: 0.27 (diff/tap.3) across rows
+
+    # power and pin names
+    variable power_pins   {VPWR VGND VPB VNB}
+    # the kit's thick-oxide devices, the only ones allowed
+    variable devices      {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5}
+    variable corners      {tt ss ff sf fs}
+    variable temperature  27
+}
