@@ -24,7 +24,7 @@ CHECKS  := drc_magic_taps drc_magic_array drc_klayout_taps drc_klayout_array lvs
 .PHONY: all test cells lef checks summary clean references report
 .DELETE_ON_ERROR:
 
-all: cells lib/$(LIB).lef
+all: cells lib/$(LIB).lef $(if $(CELL),,reports/row_cells.md)
 cells: $(foreach c,$(CELLS),$(B)/$(c)/cell.gds $(B)/$(c)/cell.lef $(B)/$(c)/cell.pex.spice)
 
 src = cells/$(1)/$(LIB)__$(1)
@@ -102,8 +102,87 @@ checks: $(foreach c,$(CELLS),$(foreach k,$(CHECKS),$(B)/$(c)/check/$(k).txt))
 
 test:
 	@rm -rf $(B)/*/check $(B)/damage $(B)/lib
-	@$(MAKE) --no-print-directory -k checks library_checks damage; \
-	 $(TCLSH) scripts/summary.tcl $(B)
+	@$(MAKE) --no-print-directory -k checks $(if $(CELL),,library_checks damage reports/row_cells.md); \
+	 set -o pipefail; $(TCLSH) scripts/summary.tcl $(B) $(CHECKS) | tee $(B)/summary.md
 
 clean:
 	rm -rf $(B)
+
+# ---- damaged copies: each must make its check fail; result PASS means "caught" ------------------
+D := $(B)/damage
+caught = if grep -q '^FAIL' $(1); then echo "PASS caught: $$(cut -c6- $(1) | cut -c1-80)" > $(2); \
+         else echo "FAIL not caught: $$(cat $(1) 2>/dev/null)" > $(2); fi; \
+         printf '%-8s %-18s %s\n' damage $(notdir $(patsubst %/,%,$(dir $(2)))) "$$(cat $(2))"
+DAMAGE  := li_spacing_magic li_spacing_klayout contact_removed_lvs lef_pin_moved
+damage: $(foreach d,$(DAMAGE),$(D)/$(d)/result.txt)
+
+# li1 strip 0.04 um from Y: below li.3 (0.17)
+$(D)/li_spacing/$(LIB)__inv_1.mag: $(call src,inv_1).mag
+	@$(TCLSH) scripts/damage.tcl $< $@ add locali 250 300 280 340
+	@$(TCLSH) scripts/place.tcl inv_1 $(@D)/place
+$(D)/li_spacing_magic/result.txt: $(D)/li_spacing/$(LIB)__inv_1.mag
+	@mkdir -p $(@D)
+	@CQ_EXTRA_PATH=$(abspath $(<D)) CQ_MAG=$(<D)/place/$(LIB)__inv_1_taps.mag CQ_OUT=$(@D)/check.txt $(MAGIC) scripts/magic/drc.tcl >/dev/null 2>&1
+	@$(call caught,$(@D)/check.txt,$@)
+$(D)/li_spacing_klayout/result.txt: $(D)/li_spacing/$(LIB)__inv_1.mag
+	@mkdir -p $(@D)
+	@CQ_EXTRA_PATH=$(abspath $(<D)) CQ_MAG=$(<D)/place/$(LIB)__inv_1_taps.mag CQ_OUT=$(@D)/taps.gds $(MAGIC) scripts/magic/gds.tcl >/dev/null 2>&1
+	@$(TCLSH) scripts/klayout_drc.tcl $(@D)/taps.gds $(LIB)__inv_1_taps $(@D)/klayout.xml $(@D)/check.txt
+	@$(call caught,$(@D)/check.txt,$@)
+# the only contact of node A (the gate's poly contact) removed
+$(D)/contact_removed_lvs/result.txt: $(call src,inv_1).mag $(call src,inv_1).cdl
+	@mkdir -p $(@D)
+	@$(TCLSH) scripts/damage.tcl $< $(@D)/$(LIB)__inv_1.mag remove polycont 127 320 161 354
+	@CQ_MAG=$(abspath $(@D))/$(LIB)__inv_1.mag CQ_MODE=lvs CQ_OUT=$(abspath $(@D))/ext/inv_1.spice $(MAGIC) scripts/magic/extract.tcl >/dev/null 2>&1
+	@$(TCLSH) scripts/lvs.tcl $(@D)/ext/inv_1.spice $(word 2,$^) $(LIB)__inv_1 $(@D)/lvs.report $(@D)/check.txt >/dev/null 2>&1
+	@$(call caught,$(@D)/check.txt,$@)
+# LEF pin A moved 1 um off its li1 shape
+$(D)/lef_pin_moved/result.txt: $(B)/inv_1/cell.lef $(B)/inv_1/cell.gds
+	@mkdir -p $(@D)
+	@awk '/PIN A/{p=1} p&&/RECT/&&!done{$$2=$$2+1.0;$$4=$$4+1.0;done=1} {print}' $< > $(@D)/cell.lef
+	@klayout -b -r scripts/klayout/lef_pins.py -rd lef=$(@D)/cell.lef -rd gds=$(word 2,$^) -rd result=$(@D)/check.txt >/dev/null 2>&1 || true
+	@$(call caught,$(@D)/check.txt,$@)
+
+# ---- library-wide checks (build/lib/check) -----------------------------------------------------
+L := $(B)/lib
+library_checks: $(L)/check/lef_committed.txt $(L)/check/xor_control.txt $(L)/check/bad_cell.txt $(L)/check/missing_cdl.txt
+
+# the committed LEF must equal one regenerated from the layouts
+$(L)/check/lef_committed.txt: $(foreach c,$(ALL_CELLS),$(B)/$(c)/cell.lef) scripts/merge_lef.tcl
+	@mkdir -p $(@D)
+	@$(TCLSH) scripts/merge_lef.tcl $(L)/$(LIB).lef $(filter %.lef,$^)
+	@if cmp -s $(L)/$(LIB).lef lib/$(LIB).lef; then echo "PASS regenerated LEF equals lib/$(LIB).lef" > $@; \
+	 else echo "FAIL lib/$(LIB).lef differs from a fresh merge ($(L)/$(LIB).lef): run make and commit" > $@; fi
+	$(call progress,lib,lef-committed)
+# control for the XOR check: the kit's own inv_1 must be flagged as equal to a kit cell
+$(L)/check/xor_control.txt:
+	@mkdir -p $(L)/control
+	@klayout -b -r scripts/klayout/kit_control.py -rd out=$(abspath $(L))/control/kit_control.gds > $(L)/control/log 2>&1
+	@klayout -b -r scripts/klayout/xor_kit.py -rd gds=$(L)/control/kit_control.gds -rd top=kit_control -rd result=$(L)/control/check.txt >> $(L)/control/log 2>&1 || true
+	@$(call caught,$(L)/control/check.txt,$@)
+# bad input: a cell that does not exist, and a cell folder missing its .cdl
+$(L)/check/bad_cell.txt:
+	@mkdir -p $(@D)
+	@if out=$$($(MAKE) -n CELL=nosuch 2>&1); then echo "FAIL make CELL=nosuch succeeded" > $@; \
+	 elif grep -q "no cell 'nosuch'" <<< "$$out"; then echo "PASS make CELL=nosuch stops: $$(grep -o "no cell.*" <<< "$$out" | head -1 | cut -c1-60)" > $@; \
+	 else echo "FAIL unclear error: $$out" > $@; fi
+	$(call progress,lib,bad-cell)
+$(L)/check/missing_cdl.txt:
+	@rm -rf $(L)/nocdl && mkdir -p $(L)/nocdl/cells && cp -r Makefile tech scripts $(L)/nocdl/ && cp -r cells/inv_1 $(L)/nocdl/cells/
+	@rm $(L)/nocdl/cells/inv_1/$(LIB)__inv_1.cdl
+	@if out=$$($(MAKE) -C $(L)/nocdl -n 2>&1); then echo "FAIL make succeeded without a .cdl" > $@; \
+	 elif grep -q "cells/inv_1/$(LIB)__inv_1.cdl is missing" <<< "$$out"; then echo "PASS missing .cdl named in the error" > $@; \
+	 else echo "FAIL unclear error: $$out" > $@; fi
+	$(call progress,lib,missing-cdl)
+
+# ---- reports, docs, references ------------------------------------------------------------------
+ROW_CELLS := inv_1 inv_4 buf_2 tiehi tielo tap fill_1 fill_4
+report: reports/row_cells.md
+reports/row_cells.md: $(foreach c,$(ROW_CELLS),$(B)/$(c)/check/sim_tt.txt $(B)/$(c)/check/sim_ss.txt) scripts/report_row_cells.tcl
+	@$(TCLSH) scripts/report_row_cells.tcl $(B) $@ $(ROW_CELLS)
+
+# the seed papers, copied unchanged (committed); run where ../shared/references exists
+REFS ?= ../shared/references
+references:
+	@test -d $(REFS) || { echo "error: $(REFS) not found: set REFS=<path to the shared references>"; exit 2; }
+	@mkdir -p docs/references && cp $(REFS)/* docs/references/ && echo "copied $(REFS) -> docs/references"

@@ -48,7 +48,7 @@ rect 0 766 288 862
 << labels >>
 rlabel locali s 127 288 161 386 0 A
 port 1 nsew signal input
-rlabel locali s 208 47 242 767 0 Y
+rlabel locali s 208 51 242 763 0 Y
 port 2 nsew signal output
 rlabel metal1 s 0 -48 288 48 0 VGND
 port 3 nsew ground bidirectional

@@ -15,8 +15,7 @@ proc cq::arg {name} {
 # Open a cell from an explicit .mag path (damaged copies live in build/, not in cells/).
 proc cq::open_mag {path} {
     if {![file exists $path]} { puts stderr "error: $path: no such layout"; exit 2 }
-    addpath [file dirname $path]
-    magic::load [file rootname [file tail $path]]
+    magic::load [file rootname [file normalize $path]]
     select top cell
 }
 proc cq::result {file status detail} {

@@ -4,18 +4,23 @@
 source [file join [file dirname [info script]] common.tcl]
 set out [file normalize [cq::arg CQ_OUT]]
 set work [file dirname $out]
+# Work on a copy in build/: .ext files land beside the loaded .mag, and ext2spice only
+# finds them there; the source folder stays clean.
+set mag [file normalize [cq::arg CQ_MAG]]
+if {![file exists $mag]} { puts stderr "error: $mag: no such layout"; exit 2 }
+file mkdir $work
+file copy -force $mag $work/
 cd $work
-cq::open_mag [file normalize [cq::arg CQ_MAG]]
+cq::open_mag $work/[file tail $mag]
 set mode [cq::arg CQ_MODE]
 if {$mode eq "pex"} {
-    extract do resistance
     extract all
+    extresist tolerance 1
+    extresist all
     ext2spice lvs
     ext2spice cthresh 0
     ext2spice rthresh 0
     ext2spice extresist on
-    extresist tolerance 1
-    extresist all
 } else {
     extract all
     ext2spice lvs

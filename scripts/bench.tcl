@@ -1,0 +1,169 @@
+#!/usr/bin/env tclsh
+# Simulate a cell's extracted netlist (R and C) in ngspice at one corner, run its Verilog model in
+# Icarus on the same vectors, and compare case by case.
+#   logic : every input combination in Gray order (one input changes per step), 10 fF on each output,
+#           input ramps 72 ps 20-80 % (the kit's Liberty point); settled outputs must be within 10 % of
+#           a rail and equal the model's; tpd (50 %-50 %) and supply energy per transition are measured.
+#   tie   : DC, 1 MOhm to the opposite rail: output within 1 % of its rail, and equal to the model.
+#   tap, fill : no device in the extracted netlist, VPWR and VGND ports present, < 1 nA between rails at DC.
+# usage: bench.tcl CELL CORNER PEX_SPICE WORKDIR RESULT      (writes WORKDIR/metrics.tcl for reports)
+source [file join [file dirname [info script]] cells.tcl]
+lassign $argv cell corner pex work result
+if {$corner ni $cq::corners} { puts stderr "error: unknown corner '$corner' (known: $cq::corners)"; exit 2 }
+if {![file exists $pex]} { puts stderr "error: $pex missing: extract the cell first (make build/$cell/cell.pex.spice)"; exit 2 }
+file mkdir $work
+set info [cq::cell_info $cell]
+set kind [dict get $info kind]; set ins [dict get $info inputs]; set outs [dict get $info outputs]
+set sub [cq::libcell $cell]
+set vdd $cq::vdd
+set slew 72e-12                     ;# 20-80 %
+set ramp [expr {$slew / 0.6}]       ;# full-swing ramp time
+set load 10e-15
+set period 2e-9
+
+proc finish {status detail {metrics {}}} {
+    global result work
+    set f [open $result w]; puts $f "$status $detail"; close $f
+    set f [open $work/metrics.tcl w]; puts $f [list array set metrics $metrics]; close $f
+    exit 0
+}
+proc slurp {file} { set f [open $file]; set t [read $f]; close $f; return $t }
+proc spit {file text} { set f [open $file w]; puts -nonewline $f $text; close $f }
+
+# ports of the extracted subcircuit, in its own order
+set text [slurp $pex]
+if {![regexp -line "^\\.subckt $sub (.*)$" $text -> ports]} { finish FAIL "no .subckt $sub in $pex" }
+set ndev [regexp -all -line {^X\S*\s.*sky130_fd_pr__[np]fet} $text]
+
+# ---- vectors and the model's answers (Icarus) -------------------------------------------------
+set n [llength $ins]
+set vectors {}
+if {$kind eq "logic"} {
+    for {set i 0} {$i < (1 << $n)} {incr i} { lappend vectors [expr {$i ^ ($i >> 1)}] }
+    lappend vectors 0
+} else { set vectors {0} }
+set model [cq::cell_dir $cell]/$sub.v
+set tb "`timescale 1ns/1ps\nmodule tb;\n"
+foreach p $ins { append tb "  reg $p;\n" }
+foreach p $outs { append tb "  wire $p;\n" }
+set conns [lmap p [concat $ins $outs] { string cat ".$p" "($p)" }]
+append tb "  $sub dut([join $conns ,]);\n  initial begin\n"
+foreach v $vectors {
+    set bit [expr {$n - 1}]
+    foreach p $ins { append tb "    $p = [expr {($v >> $bit) & 1}];\n"; incr bit -1 }
+    append tb "    #1 \$display(\"V [join [lmap p $outs {string cat %b}] { }]\", [join $outs ,]);\n"
+}
+append tb "  end\nendmodule\n"
+spit $work/tb.v $tb
+if {[catch {exec iverilog -o $work/tb.vvp $work/tb.v $model 2>@1} err]} { finish FAIL "iverilog: $err" }
+set expected {}
+foreach line [split [exec vvp -n $work/tb.vvp] \n] {
+    if {[regexp {^V (.*)$} $line -> bits]} { lappend expected $bits }
+}
+
+# ---- ngspice deck --------------------------------------------------------------------------------
+set deck "* $sub at $corner, extracted with parasitics\n"
+append deck ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner\n"
+append deck ".include [file normalize $pex]\n.temp $cq::temperature\n.option noinit\n"
+append deck "VPWR VPWR 0 $vdd\nVGND VGND 0 0\n"
+set nodes [lmap p $ports {
+    switch -- $p { VPB {string cat VPWR} VNB {string cat VGND} default {set p} }
+}]
+append deck "XDUT [join $nodes { }] $sub\n"
+set meas {}
+set tstop [expr {$period * [llength $vectors]}]
+if {$kind eq "logic"} {
+    set bit [expr {$n - 1}]
+    foreach p $ins {
+        set pwl "0 [expr {(([lindex $vectors 0] >> $bit) & 1) * $vdd}]"
+        for {set k 1} {$k < [llength $vectors]} {incr k} {
+            set a [expr {(([lindex $vectors [expr {$k-1}]] >> $bit) & 1) * $vdd}]
+            set b [expr {(([lindex $vectors $k] >> $bit) & 1) * $vdd}]
+            set t0 [expr {$k * $period}]
+            append pwl " $t0 $a [expr {$t0 + $ramp}] $b"
+        }
+        append deck "V$p $p 0 PWL($pwl)\n"
+        incr bit -1
+    }
+    foreach p $outs { append deck "C$p $p 0 [expr {$load}]\n" }
+    for {set k 0} {$k < [llength $vectors]} {incr k} {
+        set tend [expr {($k + 1) * $period - 10e-12}]
+        foreach p $outs { lappend meas "meas tran v_${p}_$k find v($p) at=$tend" }
+        if {$k == 0} continue
+        set t0 [expr {$k * $period}]
+        lappend meas "meas tran q_$k integ i(VPWR) from=$t0 to=[expr {$t0 + $period}]"
+        # the input that changes at step k, and the outputs the model says change
+        set changed [expr {[lindex $vectors $k] ^ [lindex $vectors [expr {$k-1}]]}]
+        set pin [lindex $ins [expr {$n - 1 - int(log($changed)/log(2) + 0.5)}]]
+        foreach p $outs o0 [lindex $expected [expr {$k-1}]] o1 [lindex $expected $k] {
+            if {$o0 eq $o1} continue
+            set dir [expr {$o1 eq "1" ? "rise" : "fall"}]
+            lappend meas "meas tran d_${p}_${k}_$dir trig v($pin) val=[expr {$vdd/2}] td=$t0 cross=1 targ v($p) val=[expr {$vdd/2}] td=$t0 cross=1"
+        }
+    }
+    append deck ".tran 1p $tstop\n"
+} elseif {$kind eq "tie"} {
+    foreach p $outs o [lindex $expected 0] {
+        set far [expr {$o eq "1" ? "VGND" : "VPWR"}]
+        append deck "RLOAD $p $far 1meg\n"
+        lappend meas "print v($p)"
+    }
+    append deck ".op\n"
+} else {
+    lappend meas "print i(VPWR)"
+    append deck ".op\n"
+}
+append deck ".control\nset filetype=ascii\nrun\n[join $meas \n]\n.endc\n.end\n"
+spit $work/bench.spice $deck
+file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $work/.spiceinit
+set cwd [pwd]; cd $work
+catch {exec ngspice -b bench.spice 2>@1} log
+cd $cwd
+spit $work/ngspice.log $log
+set m [dict create]
+foreach line [split $log \n] {
+    if {[regexp {^\s*(\S+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} { dict set m [string tolower $k] $v }
+}
+
+# ---- compare -----------------------------------------------------------------------------------
+set bad {}
+if {$kind eq "logic"} {
+    for {set k 0} {$k < [llength $vectors]} {incr k} {
+        foreach p $outs o [lindex $expected $k] {
+            if {![dict exists $m v_[string tolower $p]_$k]} { lappend bad "no result for $p at step $k"; continue }
+            set v [dict get $m v_[string tolower $p]_$k]
+            set got [expr {$v > 0.9 * $vdd ? 1 : ($v < 0.1 * $vdd ? 0 : "x")}]
+            if {$got ne $o} { lappend bad "step $k $p=[format %.3f $v] V, model says $o" }
+        }
+    }
+    set rise {}; set fall {}; set energy {}
+    dict for {k v} $m {
+        if {[regexp {^d_.*_rise$} $k]} { lappend rise $v }
+        if {[regexp {^d_.*_fall$} $k]} { lappend fall $v }
+        if {[regexp {^q_} $k]} { lappend energy [expr {-$v * $vdd}] }
+    }
+    if {![llength $rise] || ![llength $fall]} { lappend bad "no output transition measured" }
+    set metrics [list tpd_rise [tcl::mathfunc::max {*}[concat 0 $rise]] tpd_fall [tcl::mathfunc::max {*}[concat 0 $fall]] \
+        energy [expr {[llength $energy] ? [tcl::mathop::+ {*}$energy] / [llength $energy] : 0}] devices $ndev]
+    if {[llength $bad]} { finish FAIL "[llength $bad] mismatches: [lindex $bad 0]" $metrics }
+    finish PASS [format "%d vectors agree with the model; tpd rise %.0f ps fall %.0f ps; %.1f fJ/transition" \
+        [llength $vectors] [expr {[dict get $metrics tpd_rise]*1e12}] [expr {[dict get $metrics tpd_fall]*1e12}] [expr {[dict get $metrics energy]*1e15}]] $metrics
+} elseif {$kind eq "tie"} {
+    foreach p $outs o [lindex $expected 0] {
+        set key "v([string tolower $p])"
+        if {![dict exists $m $key]} { finish FAIL "no DC result for $p" }
+        set v [dict get $m $key]
+        set rail [expr {$o eq "1" ? $vdd : 0.0}]
+        set err [expr {abs($v - $rail)}]
+        set metrics [list level $v error $err devices $ndev]
+        if {$err > 0.01 * $vdd} { finish FAIL [format "%s = %.4f V, %.1f mV from its rail (limit 1 %%)" $p $v [expr {$err*1e3}]] $metrics }
+    }
+    finish PASS [format "%s = %.4f V under 1 MOhm to the other rail (%.2f mV off, limit 33 mV); model agrees" $p $v [expr {$err*1e3}]] $metrics
+} else {
+    if {$ndev != 0} { finish FAIL "$ndev devices in a $kind cell" }
+    foreach p {VPWR VGND} { if {$p ni $ports} { finish FAIL "port $p missing from the extracted netlist" } }
+    if {![dict exists $m "i(vpwr)"]} { finish FAIL "no DC result" }
+    set i [dict get $m "i(vpwr)"]
+    if {abs($i) > 1e-9} { finish FAIL [format "%.3g A flows between the rails" $i] }
+    finish PASS [format "no device; VPWR, VGND ports; %.2g A between rails at DC" $i] [list devices 0 current $i]
+}
