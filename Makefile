@@ -19,7 +19,7 @@ $(foreach c,$(CELLS),$(foreach v,mag cdl v,$(if $(wildcard cells/$(c)/$(LIB)__$(
   $(error cells/$(c)/$(LIB)__$(c).$(v) is missing: every cell folder holds its .mag, .cdl and .v (and cell.tcl)))))
 $(foreach c,$(CELLS),$(if $(wildcard cells/$(c)/cell.tcl),,$(error cells/$(c)/cell.tcl is missing: it states kind, inputs, outputs)))
 
-CHECKS  := drc_magic_taps drc_magic_array drc_klayout_taps drc_klayout_array lvs sim_tt sim_ss lef_pins xor_kit
+CHECKS  := template drc_magic_taps drc_magic_array drc_klayout_taps drc_klayout_array lvs sim_tt sim_ss lef_pins xor_kit
 .SECONDEXPANSION:
 .PHONY: all test cells lef checks summary clean references report
 .DELETE_ON_ERROR:
@@ -65,6 +65,10 @@ lib/$(LIB).lef: $(foreach c,$(ALL_CELLS),$(B)/$(c)/cell.lef) scripts/merge_lef.t
 	@echo "lib      $@"
 
 # ---- checks: each writes "PASS|FAIL detail" to build/<cell>/check/<name>.txt --------
+$(B)/%/check/template.txt: $$(call src,$$*).mag tech/template.tcl scripts/template_check.tcl
+	@mkdir -p $(@D)
+	@$(TCLSH) scripts/template_check.tcl $* $@
+	$(call progress,$*,template)
 $(B)/%/check/drc_magic_taps.txt: $(B)/%/place/stamp
 	@CQ_MAG=$(B)/$*/place/$(LIB)__$*_taps.mag CQ_OUT=$@ $(MAGIC) scripts/magic/drc.tcl > /dev/null 2>&1
 	$(call progress,$*,drc-magic-taps)

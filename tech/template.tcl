@@ -17,17 +17,18 @@ namespace eval cq {
     variable li_rail_width 0.17
 
     # wells and implants (cell in N orientation, VGND at y = 0)
-    variable nwell_bottom 1.90            ;# mvndiff top <= 1.56 (0.34), mvpdiff bottom >= 2.23 (0.33)
+    variable nwell_bottom 1.90            ;# mvndiff 0.34 below, mvpdiff 0.33 inside (diff/tap rules)
     variable nwell_top    4.40            ;# overhang past the VPWR edge: ntap enclosure 0.33 (diff/tap.19)
     variable implant_split 1.90           ;# nsdm below, psdm above, both drawn to the cell edges
     # thick-oxide implants drawn as mask hints so neighbours merge (width/space 0.7 each)
-    variable hvi_box      {0 0 W 4.07}     ;# whole cell
-    variable hvntm_top    1.745            ;# ndiff top limit 1.56 + hvntm enclosure 0.185
-    variable hvntm_tap_bottom 0.73         ;# tap cell: keep HVNTM 0.185 off the p tap (top 0.545)
+    # HVI covers the whole cell; HVNTM covers y 0 .. hvntm_top across the whole cell
+    variable hvntm_top    1.17             ;# ndiff top limit 0.985 + hvntm enclosure 0.185
 
     # device area (fixed edges; widths grow toward the middle)
-    variable ndiff_bottom 0.30
-    variable pdiff_top    3.80
+    variable ndiff_bottom 0.235           ;# poly endcap 0.13 + half of poly spacing 0.21 across VGND
+    variable ndiff_top_max 0.985          ;# HVNTM band (hvntm_top) and the tap's p-tap above it
+    variable pdiff_top    3.835           ;# 0.37 from an n-tap of the row above (diff/tap.15b)
+    variable pdiff_bottom_min 2.435       ;# 0.76 from the tap's p-tap (diff/tap.20)
     variable diff_edge_margin 0.16        ;# half of mv diff spacing 0.30 (+0.01)
     variable gate_length_min 0.50
     variable diff_width_min  0.42         ;# mv gate width
@@ -36,7 +37,8 @@ namespace eval cq {
     variable lu_distance  15.0
     variable tap_spacing  28.0            ;# tap-to-tap pitch in a row (each device <= 14 um from a tap)
     variable tap_inset    0.33            ;# tap diffusion from the cell's vertical edges
-    variable tap_edge     0.135           ;# tap diffusion from the rail edge: 0.27 (diff/tap.3) across rows
+    variable ptap_y       {1.355 1.645}   ;# tap cell p-tap, above the HVNTM band (0.185 clear)
+    variable ntap_y       {3.155 3.565}   ;# tap cell n-tap; its nsdm island stays 0.38 off the VPWR edge
 
     # power and pin names
     variable power_pins   {VPWR VGND VPB VNB}

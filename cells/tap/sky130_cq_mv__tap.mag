@@ -9,16 +9,16 @@ rect 0 0 288 380
 << mvpsd >>
 rect 42 271 246 329
 << mvnsd >>
-rect 114 669 174 751
+rect 114 631 174 713
 << mvpsc >>
 rect 127 283 161 317
 << mvnsc >>
-rect 127 693 161 727
+rect 127 655 161 689
 << locali >>
 rect 0 -17 288 17
 rect 0 797 288 831
 rect 127 -17 161 333
-rect 127 677 161 831
+rect 127 639 161 831
 << viali >>
 rect 31 -17 65 17
 rect 127 -17 161 17
@@ -39,8 +39,8 @@ string FIXED_BBOX 0 0 288 814
 string LEFclass CORE WELLTAP
 string LEFsite cq_mv_site
 string LEFsymmetry X Y
-string MASKHINTS_PSDM 0 246 288 644 0 644 89 814 199 644 288 814
-string MASKHINTS_NSDM 0 0 288 246 89 644 199 814
+string MASKHINTS_PSDM 0 246 288 606 0 606 89 814 199 606 288 814 89 738 199 814
+string MASKHINTS_NSDM 0 0 288 246 89 606 199 738
 string MASKHINTS_HVI 0 0 288 814
 string MASKHINTS_HVNTM 0 0 288 234
 << end >>

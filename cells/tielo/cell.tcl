@@ -1,0 +1,4 @@
+# how the shared benches drive this cell
+set kind    tie
+set inputs  {}
+set outputs {LO}
