@@ -21,7 +21,7 @@ $(foreach c,$(CELLS),$(if $(wildcard cells/$(c)/cell.tcl),,$(error cells/$(c)/ce
 
 CHECKS  := template drc_magic_taps drc_magic_array drc_klayout_taps drc_klayout_array lvs sim_tt sim_ss lef_pins xor_kit
 .SECONDEXPANSION:
-.PHONY: all test cells lef checks summary clean references report
+.PHONY: all test cells checks clean references report docs damage library_checks
 .DELETE_ON_ERROR:
 
 all: cells lib/$(LIB).lef $(if $(CELL),,reports/row_cells.md)
@@ -117,7 +117,7 @@ D := $(B)/damage
 caught = if grep -q '^FAIL' $(1); then echo "PASS caught: $$(cut -c6- $(1) | cut -c1-80)" > $(2); \
          else echo "FAIL not caught: $$(cat $(1) 2>/dev/null)" > $(2); fi; \
          printf '%-8s %-18s %s\n' damage $(notdir $(patsubst %/,%,$(dir $(2)))) "$$(cat $(2))"
-DAMAGE  := li_spacing_magic li_spacing_klayout contact_removed_lvs lef_pin_moved
+DAMAGE  := li_spacing_magic li_spacing_klayout contact_removed_lvs buf2_node_cut_lvs buf2_node_cut_sim lef_pin_moved
 damage: $(foreach d,$(DAMAGE),$(D)/$(d)/result.txt)
 
 # li1 strip 0.04 um from Y: below li.3 (0.17)
@@ -140,10 +140,23 @@ $(D)/contact_removed_lvs/result.txt: $(call src,inv_1).mag $(call src,inv_1).cdl
 	@CQ_MAG=$(abspath $(@D))/$(LIB)__inv_1.mag CQ_MODE=lvs CQ_OUT=$(abspath $(@D))/ext/inv_1.spice $(MAGIC) scripts/magic/extract.tcl >/dev/null 2>&1
 	@$(TCLSH) scripts/lvs.tcl $(@D)/ext/inv_1.spice $(word 2,$^) $(LIB)__inv_1 $(@D)/lvs.report $(@D)/check.txt >/dev/null 2>&1
 	@$(call caught,$(@D)/check.txt,$@)
+# buf_2's inner node cut: the li1 bar from stage 1's drain to stage 2's gate contact removed
+$(D)/buf2_node_cut/$(LIB)__buf_2.mag: $(call src,buf_2).mag
+	@$(TCLSH) scripts/damage.tcl $< $@ remove locali 76 340 366 374
+$(D)/buf2_node_cut_lvs/result.txt: $(D)/buf2_node_cut/$(LIB)__buf_2.mag $(call src,buf_2).cdl
+	@mkdir -p $(@D)
+	@CQ_MAG=$(abspath $<) CQ_MODE=lvs CQ_OUT=$(abspath $(@D))/ext/buf_2.spice $(MAGIC) scripts/magic/extract.tcl >/dev/null 2>&1
+	@$(TCLSH) scripts/lvs.tcl $(@D)/ext/buf_2.spice $(word 2,$^) $(LIB)__buf_2 $(@D)/lvs.report $(@D)/check.txt >/dev/null 2>&1
+	@$(call caught,$(@D)/check.txt,$@)
+$(D)/buf2_node_cut_sim/result.txt: $(D)/buf2_node_cut/$(LIB)__buf_2.mag
+	@mkdir -p $(@D)
+	@CQ_MAG=$(abspath $<) CQ_MODE=pex CQ_OUT=$(abspath $(@D))/pex/buf_2.spice $(MAGIC) scripts/magic/extract.tcl >/dev/null 2>&1
+	@$(TCLSH) scripts/bench.tcl buf_2 tt $(@D)/pex/buf_2.spice $(@D)/sim $(@D)/check.txt >/dev/null 2>&1
+	@$(call caught,$(@D)/check.txt,$@)
 # LEF pin A moved 1 um off its li1 shape
 $(D)/lef_pin_moved/result.txt: $(B)/inv_1/cell.lef $(B)/inv_1/cell.gds
 	@mkdir -p $(@D)
-	@awk '/PIN A/{p=1} p&&/RECT/&&!done{$$2=$$2+1.0;$$4=$$4+1.0;done=1} {print}' $< > $(@D)/cell.lef
+	@awk '/PIN A$$/{p=1} p && $$1=="RECT" && !done{$$2=$$2+1.0;$$4=$$4+1.0;done=1} {print}' $< > $(@D)/cell.lef
 	@klayout -b -r scripts/klayout/lef_pins.py -rd lef=$(@D)/cell.lef -rd gds=$(word 2,$^) -rd result=$(@D)/check.txt >/dev/null 2>&1 || true
 	@$(call caught,$(@D)/check.txt,$@)
 
@@ -190,3 +203,9 @@ REFS ?= ../shared/references
 references:
 	@test -d $(REFS) || { echo "error: $(REFS) not found: set REFS=<path to the shared references>"; exit 2; }
 	@mkdir -p docs/references && cp $(REFS)/* docs/references/ && echo "copied $(REFS) -> docs/references"
+
+# the dimensioned picture of the template (docs/template.md links it)
+docs: $(B)/template.png
+$(B)/template.png: $(B)/inv_1/taps.gds scripts/klayout/template_picture.py tech/template.tcl
+	@klayout -b -r scripts/klayout/template_picture.py -rd gds=$< -rd out=$(abspath $@) > $(B)/template.log 2>&1
+	@echo "docs     $@"

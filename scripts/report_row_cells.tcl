@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # reports/row_cells.md: area, transistors, tpd and energy at tt and ss (10 fF, 72 ps 20-80 % input),
-# beside sky130_fd_sc_hvl's tt_025C_3v30 Liberty numbers at the same grid point (tests/fixtures).
+# beside sky130_fd_sc_hvl's tt_025C_3v30 Liberty numbers at the same point (tests/fixtures;
+# slew 72 ps is a grid point of the kit's tables, 10 fF is interpolated linearly between load points).
 # usage: report_row_cells.tcl BUILD OUT CELL...
 source [file join [file dirname [info script]] cells.tcl]
 set b [lindex $argv 0]; set out [lindex $argv 1]; set cells [lrange $argv 2 end]
@@ -11,18 +12,26 @@ proc metrics {file} {
     if {![file exists $file]} { return {} }
     source $file; return [array get metrics]
 }
-# value of a Liberty table (flattened to JSON by the kit) at (slew, load) grid point
+# value of a Liberty table (flattened to JSON by the kit) at input slew `slew` (a grid point) and
+# load `load`, linear between the two nearest load points (the kit's load grid differs per cell)
 proc kit_table {json group slew load} {
     if {![regexp "\"$group,\[^\"\]*\": \\{(.*?)\\n      \\}" $json -> body]} { return "" }
+    set clean {{l} { split [string map {" " "" "\n" "" "\[" "" "\]" ""} $l] , }}
     regexp {"index_1": \[([^\]]*)\]} $body -> i1
     regexp {"index_2": \[([^\]]*)\]} $body -> i2
     regexp {"values": \[(.*)\]} $body -> vals
-    set i [lsearch -real [split [string map {" " "" "\n" ""} $i1] ,] $slew]
-    set j -1; set k 0
-    foreach x [split [string map {" " "" "\n" ""} $i2] ,] { if {abs($x - $load) < 2e-4} { set j $k; break }; incr k }
-    if {$i < 0 || $j < 0} { return "" }
-    set rows [regexp -all -inline {\[[^\[\]]*\]} $vals]
-    return [lindex [split [string map {" " "" "\n" "" "\[" "" "\]" ""} [lindex $rows $i]] ,] $j]
+    set i [lsearch -real [apply $clean $i1] $slew]
+    set loads [apply $clean $i2]
+    if {$i < 0} { return "" }
+    set row [apply $clean [lindex [regexp -all -inline {\[[^\[\]]*\]} $vals] $i]]
+    for {set j 0} {$j < [llength $loads] - 1} {incr j} {
+        set a [lindex $loads $j]; set b [lindex $loads [expr {$j+1}]]
+        if {$load >= $a && $load <= $b} {
+            set va [lindex $row $j]; set vb [lindex $row [expr {$j+1}]]
+            return [expr {$va + ($vb - $va) * ($load - $a) / ($b - $a)}]
+        }
+    }
+    return ""
 }
 proc fmt {v scale {f %.0f}} { expr {$v eq "" ? "-" : [format $f [expr {$v * $scale}]]} }
 

@@ -27,8 +27,8 @@ namespace eval cq {
     # device area (fixed edges; widths grow toward the middle)
     variable ndiff_bottom 0.235           ;# poly endcap 0.13 + half of poly spacing 0.21 across VGND
     variable ndiff_top_max 0.985          ;# HVNTM band (hvntm_top) and the tap's p-tap above it
-    variable pdiff_top    3.835           ;# 0.37 from an n-tap of the row above (diff/tap.15b)
-    variable pdiff_bottom_min 2.435       ;# 0.76 from the tap's p-tap (diff/tap.20)
+    variable pdiff_top    3.835           ;# mirror of ndiff_bottom: poly endcaps 0.21 apart across VPWR
+    variable pdiff_bottom_min 2.435       ;# >= 0.76 from the tap's p-tap (diff/tap.20), 0.33 in the n-well
     variable diff_edge_margin 0.16        ;# half of mv diff spacing 0.30 (+0.01)
     variable gate_length_min 0.50
     variable diff_width_min  0.42         ;# mv gate width
@@ -36,7 +36,8 @@ namespace eval cq {
     # taps: LU.2/LU.3 allow 15 um from any diffusion to a tap
     variable lu_distance  15.0
     variable tap_spacing  28.0            ;# tap-to-tap pitch in a row (each device <= 14 um from a tap)
-    variable tap_inset    0.33            ;# tap diffusion from the cell's vertical edges
+    variable ptap_inset   0.21            ;# p-tap from the tap cell's sides: 0.37 to a neighbour's ndiff
+    variable ntap_inset   0.57            ;# n-tap from the sides: its nsdm island keeps 0.445 (>= psdm width 0.38)
     variable ptap_y       {1.355 1.645}   ;# tap cell p-tap, above the HVNTM band (0.185 clear)
     variable ntap_y       {3.155 3.565}   ;# tap cell n-tap; its nsdm island stays 0.38 off the VPWR edge
 
