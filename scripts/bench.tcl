@@ -4,6 +4,9 @@
 #   logic : every input combination in Gray order (one input changes per step), 10 fF on each output,
 #           input ramps 72 ps 20-80 % (the kit's Liberty point); settled outputs must be within 10 % of
 #           a rail and equal the model's; tpd (50 %-50 %) and supply energy per transition are measured.
+#   quaternary : inputs are quaternary wires (0, 1.1, 2.2, 3.3 V; a 2-bit level code in Verilog),
+#           stepped through every code in Gray order, one input moving one level a step, then back;
+#           binary outputs checked as for logic; delay from the input's mid-step to the output's 50 %.
 #   tie   : DC, 1 MOhm to the opposite rail: output within 1 % of its rail, and equal to the model.
 #   tap, fill : no device in the extracted netlist, VPWR and VGND ports present, < 1 nA between rails at DC.
 # usage: bench.tcl CELL CORNER PEX_SPICE WORKDIR RESULT      (writes WORKDIR/metrics.tcl for reports)
@@ -37,20 +40,42 @@ set ndev [regexp -all -line {^X\S*\s.*sky130_fd_pr__[np]fet} $text]
 
 # ---- vectors and the model's answers (Icarus) -------------------------------------------------
 set n [llength $ins]
-set vectors {}
-if {$kind eq "logic"} {
-    for {set i 0} {$i < (1 << $n)} {incr i} { lappend vectors [expr {$i ^ ($i >> 1)}] }
-    lappend vectors 0
+set radix [expr {$kind eq "quaternary" ? 4 : 2}]
+set bits [expr {$radix == 4 ? 2 : 1}]
+# reflected Gray sequence in base radix over n digits (one digit moves by one a step), then back
+proc gray {radix n} {
+    set seq {}
+    for {set i 0} {$i < $radix ** $n} {incr i} {
+        set digits {}; set v $i
+        for {set k 0} {$k < $n} {incr k} { lappend digits [expr {$v % $radix}]; set v [expr {$v / $radix}] }
+        set code 0
+        for {set k [expr {$n-1}]} {$k >= 0} {incr k -1} {
+            set d [lindex $digits $k]
+            if {$k < $n - 1 && ([lindex $digits [expr {$k+1}]] % 2)} { set d [expr {$radix - 1 - $d}] }
+            set code [expr {$code * $radix + $d}]
+        }
+        lappend seq $code
+    }
+    return $seq
+}
+proc digit {code k n radix} { expr {($code / ($radix ** ($n - 1 - $k))) % $radix} }
+if {$kind in {logic quaternary}} {
+    set vectors [gray $radix $n]
+    set vectors [concat $vectors [lrange [lreverse $vectors] 1 end]]
 } else { set vectors {0} }
+proc level {code k} {
+    global n radix vdd
+    expr {[digit $code $k $n $radix] * $vdd / ($radix - 1)}
+}
 set model [cq::cell_dir $cell]/$sub.v
 set tb "`timescale 1ns/1ps\nmodule tb;\n"
-foreach p $ins { append tb "  reg $p;\n" }
+foreach p $ins { append tb "  reg \[[expr {$bits-1}]:0\] $p;\n" }
 foreach p $outs { append tb "  wire $p;\n" }
 set conns [lmap p [concat $ins $outs] { string cat ".$p" "($p)" }]
 append tb "  $sub dut([join $conns ,]);\n  initial begin\n"
 foreach v $vectors {
-    set bit [expr {$n - 1}]
-    foreach p $ins { append tb "    $p = [expr {($v >> $bit) & 1}];\n"; incr bit -1 }
+    set k 0
+    foreach p $ins { append tb "    $p = [digit $v $k $n $radix];\n"; incr k }
     append tb "    #1 \$display(\"V [join [lmap p $outs {string cat %b}] { }]\", [join $outs ,]);\n"
 }
 append tb "  end\nendmodule\n"
@@ -72,18 +97,16 @@ set nodes [lmap p $ports {
 append deck "XDUT [join $nodes { }] $sub\n"
 set meas {}
 set tstop [expr {$period * [llength $vectors]}]
-if {$kind eq "logic"} {
-    set bit [expr {$n - 1}]
+if {$kind in {logic quaternary}} {
+    set k 0
     foreach p $ins {
-        set pwl "0 [expr {(([lindex $vectors 0] >> $bit) & 1) * $vdd}]"
-        for {set k 1} {$k < [llength $vectors]} {incr k} {
-            set a [expr {(([lindex $vectors [expr {$k-1}]] >> $bit) & 1) * $vdd}]
-            set b [expr {(([lindex $vectors $k] >> $bit) & 1) * $vdd}]
-            set t0 [expr {$k * $period}]
-            append pwl " $t0 $a [expr {$t0 + $ramp}] $b"
+        set pwl "0 [level [lindex $vectors 0] $k]"
+        for {set j 1} {$j < [llength $vectors]} {incr j} {
+            set t0 [expr {$j * $period}]
+            append pwl " $t0 [level [lindex $vectors [expr {$j-1}]] $k] [expr {$t0 + $ramp}] [level [lindex $vectors $j] $k]"
         }
         append deck "V$p $p 0 PWL($pwl)\n"
-        incr bit -1
+        incr k
     }
     foreach p $outs { append deck "C$p $p 0 [expr {$load}]\n" }
     for {set k 0} {$k < [llength $vectors]} {incr k} {
@@ -92,13 +115,15 @@ if {$kind eq "logic"} {
         if {$k == 0} continue
         set t0 [expr {$k * $period}]
         lappend meas "meas tran q_$k integ i(VPWR) from=$t0 to=[expr {$t0 + $period}]"
-        # the input that changes at step k, and the outputs the model says change
-        set changed [expr {[lindex $vectors $k] ^ [lindex $vectors [expr {$k-1}]]}]
-        set pin [lindex $ins [expr {$n - 1 - int(log($changed)/log(2) + 0.5)}]]
+        # the input that moves at step k, and the middle of its step
+        set prev [lindex $vectors [expr {$k-1}]]; set cur [lindex $vectors $k]
+        for {set i 0} {$i < $n} {incr i} { if {[digit $prev $i $n $radix] != [digit $cur $i $n $radix]} break }
+        set pin [lindex $ins $i]
+        set mid [expr {([level $prev $i] + [level $cur $i]) / 2}]
         foreach p $outs o0 [lindex $expected [expr {$k-1}]] o1 [lindex $expected $k] {
             if {$o0 eq $o1} continue
             set dir [expr {$o1 eq "1" ? "rise" : "fall"}]
-            lappend meas "meas tran d_${p}_${k}_$dir trig v($pin) val=[expr {$vdd/2}] td=$t0 cross=1 targ v($p) val=[expr {$vdd/2}] td=$t0 cross=1"
+            lappend meas "meas tran d_${p}_${k}_$dir trig v($pin) val=$mid td=$t0 cross=1 targ v($p) val=[expr {$vdd/2}] td=$t0 cross=1"
         }
     }
     append deck ".tran 1p $tstop\n"
@@ -127,7 +152,7 @@ foreach line [split $log \n] {
 
 # ---- compare -----------------------------------------------------------------------------------
 set bad {}
-if {$kind eq "logic"} {
+if {$kind in {logic quaternary}} {
     for {set k 0} {$k < [llength $vectors]} {incr k} {
         foreach p $outs o [lindex $expected $k] {
             if {![dict exists $m v_[string tolower $p]_$k]} { lappend bad "no result for $p at step $k"; continue }
