@@ -23,6 +23,7 @@ CHECKS  := template drc_magic_taps drc_magic_array drc_klayout_taps drc_klayout_
 .SECONDEXPANSION:
 .PHONY: all test cells checks clean references report docs damage library_checks
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: cells lib/$(LIB).lef $(if $(CELL),,reports/row_cells.md)
 cells: $(foreach c,$(CELLS),$(B)/$(c)/cell.gds $(B)/$(c)/cell.lef $(B)/$(c)/cell.pex.spice)
@@ -117,7 +118,7 @@ D := $(B)/damage
 caught = if grep -q '^FAIL' $(1); then echo "PASS caught: $$(cut -c6- $(1) | cut -c1-80)" > $(2); \
          else echo "FAIL not caught: $$(cat $(1) 2>/dev/null)" > $(2); fi; \
          printf '%-8s %-18s %s\n' damage $(notdir $(patsubst %/,%,$(dir $(2)))) "$$(cat $(2))"
-DAMAGE  := li_spacing_magic li_spacing_klayout contact_removed_lvs buf2_node_cut_lvs buf2_node_cut_sim lef_pin_moved
+DAMAGE  := li_spacing_magic li_spacing_klayout contact_removed_lvs width_changed_lvs buf2_node_cut_lvs buf2_node_cut_sim lef_pin_moved
 damage: $(foreach d,$(DAMAGE),$(D)/$(d)/result.txt)
 
 # li1 strip 0.04 um from Y: below li.3 (0.17)
@@ -139,6 +140,12 @@ $(D)/contact_removed_lvs/result.txt: $(call src,inv_1).mag $(call src,inv_1).cdl
 	@$(TCLSH) scripts/damage.tcl $< $(@D)/$(LIB)__inv_1.mag remove polycont 127 320 161 354
 	@CQ_MAG=$(abspath $(@D))/$(LIB)__inv_1.mag CQ_MODE=lvs CQ_OUT=$(abspath $(@D))/ext/inv_1.spice $(MAGIC) scripts/magic/extract.tcl >/dev/null 2>&1
 	@$(TCLSH) scripts/lvs.tcl $(@D)/ext/inv_1.spice $(word 2,$^) $(LIB)__inv_1 $(@D)/lvs.report $(@D)/check.txt >/dev/null 2>&1
+	@$(call caught,$(@D)/check.txt,$@)
+# a device width in the schematic that the layout does not have: LVS must report a property error
+$(D)/width_changed_lvs/result.txt: $(B)/inv_1/cell.lvs.spice $(call src,inv_1).cdl
+	@mkdir -p $(@D)
+	@sed 's/w=0.75/w=1.5/' $(word 2,$^) > $(@D)/inv_1.cdl
+	@$(TCLSH) scripts/lvs.tcl $< $(@D)/inv_1.cdl $(LIB)__inv_1 $(@D)/lvs.report $(@D)/check.txt >/dev/null 2>&1
 	@$(call caught,$(@D)/check.txt,$@)
 # buf_2's inner node cut: the li1 bar from stage 1's drain to stage 2's gate contact removed
 $(D)/buf2_node_cut/$(LIB)__buf_2.mag: $(call src,buf_2).mag
@@ -209,3 +216,11 @@ docs: $(B)/template.png
 $(B)/template.png: $(B)/inv_1/taps.gds scripts/klayout/template_picture.py tech/template.tcl
 	@klayout -b -r scripts/klayout/template_picture.py -rd gds=$< -rd out=$(abspath $@) > $(B)/template.log 2>&1
 	@echo "docs     $@"
+
+# ---- comparators: Vth, transfer curves, first order beside simulation, band test -----------------
+COMPARATORS := qcmp_n qcmp_i qcmp_p
+CMP_CHECKS  := $(foreach c,$(COMPARATORS),$(foreach k,tt ss,$(B)/$(c)/check/threshold_$(k).txt))
+comparators: reports/comparators.md
+reports/comparators.md $(CMP_CHECKS) &: $(foreach c,$(COMPARATORS),$(B)/$(c)/cell.pex.spice $(call src,$(c)).cdl) scripts/comparators.tcl scripts/plot.tcl
+	@$(TCLSH) scripts/comparators.tcl -work $(B)/comparators -checks '$(B)/%1$$s/check/threshold_%2$$s.txt' \
+	   -report reports/comparators.md -plot $(abspath $(B))/comparators/transfer.png

@@ -16,7 +16,10 @@ if {$corner ni $cq::corners} { puts stderr "error: unknown corner '$corner' (kno
 if {![file exists $pex]} { puts stderr "error: $pex missing: extract the cell first (make build/$cell/cell.pex.spice)"; exit 2 }
 file mkdir $work
 set info [cq::cell_info $cell]
-set kind [dict get $info kind]; set ins [dict get $info inputs]; set outs [dict get $info outputs]
+set kind [dict get $info kind]; set outs [dict get $info outputs]
+# inputs that are the complement of another input are driven inverted, not enumerated
+set comps [dict get $info complements]
+set ins [lmap p [dict get $info inputs] {expr {[dict exists $comps $p] ? [continue] : $p}}]
 set sub [cq::libcell $cell]
 set vdd $cq::vdd
 set slew 72e-12                     ;# 20-80 %
@@ -70,8 +73,9 @@ proc level {code k} {
 set model [cq::cell_dir $cell]/$sub.v
 set tb "`timescale 1ns/1ps\nmodule tb;\n"
 foreach p $ins { append tb "  reg \[[expr {$bits-1}]:0\] $p;\n" }
+dict for {pn p} $comps { append tb "  wire $pn = ~$p;\n" }
 foreach p $outs { append tb "  wire $p;\n" }
-set conns [lmap p [concat $ins $outs] { string cat ".$p" "($p)" }]
+set conns [lmap p [concat $ins [dict keys $comps] $outs] { string cat ".$p" "($p)" }]
 append tb "  $sub dut([join $conns ,]);\n  initial begin\n"
 foreach v $vectors {
     set k 0
@@ -106,6 +110,7 @@ if {$kind in {logic quaternary}} {
             append pwl " $t0 [level [lindex $vectors [expr {$j-1}]] $k] [expr {$t0 + $ramp}] [level [lindex $vectors $j] $k]"
         }
         append deck "V$p $p 0 PWL($pwl)\n"
+        dict for {pn pt} $comps { if {$pt eq $p} { append deck "E$pn $pn 0 VPWR $p 1\n" } }
         incr k
     }
     foreach p $outs { append deck "C$p $p 0 [expr {$load}]\n" }

@@ -20,7 +20,9 @@ proc cq::cell_info {cell} {
     $i invokehidden source $f
     set info [dict create]
     foreach v {kind inputs outputs} { dict set info $v [$i eval set $v] }
-    foreach v {supply levels} { if {[$i eval info exists $v]} { dict set info $v [$i eval set $v] } }
+    dict set info complements {}
+    # optional: complements {A_N A ...} (complement input -> its true input, driven inverted)
+    foreach v {complements} { if {[$i eval info exists $v]} { dict set info $v [$i eval set $v] } }
     interp delete $i
     return $info
 }

@@ -33,7 +33,11 @@ foreach c $cells {
     set row {}
     foreach k $checks {
         set f $b/$c/check/$k.txt
-        if {![file exists $f]} { count "$c $k" FAIL "no result (step did not run or crashed)"; lappend row MISSING; continue }
+        if {![file exists $f]} {
+            # a check every cell owes is missing: a failure; a cell-specific one: not applicable
+            if {$k in $expected} { count "$c $k" FAIL "no result (step did not run or crashed)"; lappend row MISSING } else { lappend row - }
+            continue
+        }
         lassign [read_result $f] s d
         count "$c $k" $s $d
         lappend row [expr {$s eq "PASS" ? "pass" : "**FAIL**"}]

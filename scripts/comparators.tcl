@@ -1,0 +1,240 @@
+#!/usr/bin/env tclsh
+# Comparator measurements on the extracted (R+C) cells: device Vth per corner, DC transfer curves,
+# thresholds beside the paper's first-order model, the noise-margin band test, a PNG and a report.
+# usage: comparators.tcl [-corners "tt ss ..."] [-pex cell=path ...] [-report FILE] [-plot FILE]
+#                        -work DIR -checks FORMAT
+#   FORMAT: where each band-test result goes, with %1$s = cell and %2$s = corner,
+#           e.g. build/%1$s/check/threshold_%2$s.txt
+# Threshold: the input voltage where a comparator's output Y crosses its own mid-swing
+# ((max + min) / 2 of Y over the sweep); the first stage s is reported the same way.
+source [file join [file dirname [info script]] cells.tcl]
+source [file join [file dirname [info script]] plot.tcl]
+
+# reference and band of each comparator: the band is the middle half of the decision interval
+set comparators {qcmp_n 0.55 qcmp_i 1.65 qcmp_p 2.75}
+set band 0.275
+set goal 0.10
+set band_corners {tt ss}            ;# the test fails here; the other corners are reported
+set opts [dict create -corners $cq::corners -pex {} -report {} -plot {} -work {} -checks {}]
+foreach {k v} $argv {
+    if {![dict exists $opts $k]} { puts stderr "error: unknown option $k"; exit 2 }
+    if {$k eq "-pex"} { dict lappend opts -pex {*}[split $v =] } else { dict set opts $k $v }
+}
+set work [dict get $opts -work]; file mkdir $work
+foreach c [dict get $opts -corners] {
+    if {$c ni $cq::corners} { puts stderr "error: unknown corner '$c' (known: $cq::corners)"; exit 2 }
+}
+proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+set vdd $cq::vdd
+
+# extracted netlists (overridable for damaged copies) and their port orders
+array set pex {}
+foreach {cell ref} $comparators {
+    set pex($cell) $cq_root/build/$cell/cell.pex.spice
+}
+foreach {cell path} [dict get $opts -pex] { set pex($cell) $path }
+foreach {cell ref} $comparators {
+    if {![file exists $pex($cell)]} { puts stderr "error: $pex($cell) missing: run make build/$cell/cell.pex.spice"; exit 2 }
+    if {![regexp -line "^\\.subckt [cq::libcell $cell] (.*)$" [slurp $pex($cell)] -> ports($cell)]} {
+        puts stderr "error: $pex($cell) has no subckt [cq::libcell $cell]"; exit 2
+    }
+}
+# every distinct device size of the comparators' schematics, for the Vth table
+set sizes {}
+foreach {cell ref} $comparators {
+    foreach {- type w l} [regexp -all -inline -line {sky130_fd_pr__([np])fet_g5v0d10v5\s+w=([0-9.]+)\s+l=([0-9.]+)} \
+                              [slurp [cq::cell_dir $cell]/[cq::libcell $cell].cdl]] {
+        if {[list $type $w $l] ni $sizes} { lappend sizes [list $type $w $l] }
+    }
+}
+set sizes [lsort $sizes]
+
+# ---- one ngspice session per corner -------------------------------------------------------------
+proc probe_nodes {cell} {
+    # internal nets the cells label: s (first stage), x2 (qcmp_n shifted supply), y2 (qcmp_p shifted ground)
+    switch $cell { qcmp_n {return {s x2}} qcmp_p {return {s y2}} default {return {s}} }
+}
+array set data {}
+foreach corner [dict get $opts -corners] {
+    set dir $work/$corner; file mkdir $dir
+    set d "* comparators at $corner\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner\n"
+    foreach {cell ref} $comparators { append d ".include [file normalize $pex($cell)]\n" }
+    append d ".temp $cq::temperature\nVPWR VPWR 0 $vdd\nVGND VGND 0 0\nVA a 0 0\nVG g 0 0\nEGP gp 0 g 0 -1\n"
+    set vecs {v(a)}
+    foreach {cell ref} $comparators {
+        set nodes [lmap p $ports($cell) {
+            switch -- $p { A {string cat a} Y {string cat y_$cell} VPB {string cat VPWR} VNB {string cat VGND} default {set p} }
+        }]
+        append d "X$cell [join $nodes { }] [cq::libcell $cell]\n"
+        lappend vecs v(y_$cell)
+        foreach n [probe_nodes $cell] { lappend vecs "v(x$cell.$n)" }
+    }
+    # Vth: constant current 100 nA * W/L at |Vds| = 0.1 V, source and bulk at 0
+    set ivecs {}; set k 0
+    foreach s $sizes {
+        lassign $s type w l
+        if {$type eq "n"} {
+            append d "XV$k d$k g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=$w l=$l\nVD$k d$k 0 0.1\n"
+        } else {
+            append d "XV$k d$k gp 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=$w l=$l\nVD$k d$k 0 -0.1\n"
+        }
+        lappend ivecs "i(VD$k)"; incr k
+    }
+    append d ".control\nset wr_singlescale\nset wr_vecnames\ndc VA 0 $vdd 0.002\nwrdata $dir/transfer.dat [join $vecs { }]\n"
+    append d "dc VG 0 $vdd 0.001\nwrdata $dir/vth.dat [join $ivecs { }]\n.endc\n.end\n"
+    spit $dir/dc.spice $d
+    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $dir/.spiceinit
+    set cwd [pwd]; cd $dir
+    catch {exec ngspice -b dc.spice > ngspice.log 2>@1}
+    cd $cwd
+    foreach f {transfer vth} {
+        if {![file exists $dir/$f.dat]} { puts stderr "error: ngspice wrote no $f.dat at $corner (see $dir/ngspice.log)"; exit 1 }
+        set lines [split [string trim [slurp $dir/$f.dat]] \n]
+        set data($corner,$f,names) [lindex $lines 0]
+        set data($corner,$f) [lmap line [lrange $lines 1 end] {string trim $line}]
+    }
+    puts "comparators $corner simulated"
+}
+
+# ---- analysis ------------------------------------------------------------------------------------
+proc column {corner f name} {
+    global data
+    set i [lsearch -exact $data($corner,$f,names) $name]
+    if {$i < 0} { error "no column $name in $f at $corner" }
+    return [lmap row $data($corner,$f) {lindex $row $i}]
+}
+# first x where ys crosses level (linear interpolation), or "" if it never does
+proc crossing {xs ys level} {
+    set px [lindex $xs 0]; set py [lindex $ys 0]
+    foreach x [lrange $xs 1 end] y [lrange $ys 1 end] {
+        if {($py - $level) * ($y - $level) <= 0 && $py != $y} { return [expr {$px + ($level - $py) * ($x - $px) / ($y - $py)}] }
+        set px $x; set py $y
+    }
+    return ""
+}
+proc midswing {ys} { expr {([tcl::mathfunc::max {*}$ys] + [tcl::mathfunc::min {*}$ys]) / 2.0} }
+array set vth {}; array set th {}; array set th1 {}; array set vshift {}; array set swing {}
+foreach corner [dict get $opts -corners] {
+    set vg [column $corner vth v-sweep]
+    set k 0
+    foreach s $sizes {
+        lassign $s type w l
+        set i [lmap v [column $corner vth "i(vd$k)"] {expr {abs($v)}}]
+        set vth($corner,$s) [crossing $vg $i [expr {100e-9 * $w / $l}]]
+        incr k
+    }
+    set a [column $corner transfer v(a)]
+    foreach {cell ref} $comparators {
+        set y [column $corner transfer "v(y_$cell)"]
+        set th($corner,$cell) [crossing $a $y [midswing $y]]
+        set swing($corner,$cell) [list [tcl::mathfunc::min {*}$y] [tcl::mathfunc::max {*}$y]]
+        set s [column $corner transfer "v(x$cell.s)"]
+        set th1($corner,$cell) [crossing $a $s [midswing $s]]
+        if {$cell eq "qcmp_n"} { set vshift($corner,$cell) [lindex [column $corner transfer "v(x$cell.x2)"] 0] }
+        if {$cell eq "qcmp_p"} { set vshift($corner,$cell) [lindex [column $corner transfer "v(x$cell.y2)"] end] }
+    }
+}
+
+# ---- band test ----------------------------------------------------------------------------------
+set worst_margin {}
+foreach {cell ref} $comparators {
+    foreach corner [dict get $opts -corners] {
+        set t $th($corner,$cell)
+        if {$corner ni $band_corners} continue
+        set f [format [dict get $opts -checks] $cell $corner]
+        file mkdir [file dirname $f]
+        if {$t eq ""} {
+            spit $f "FAIL no threshold: Y never crosses its mid-swing (Y [format %.2f-%.2f {*}$swing($corner,$cell)] V)\n"
+        } elseif {abs($t - $ref) > $band} {
+            spit $f [format "FAIL threshold %.3f V outside %.3f +- %.3f V\n" $t $ref $band]
+        } else {
+            spit $f [format "PASS threshold %.3f V within %.3f +- %.3f V (%+.3f)\n" $t $ref $band [expr {$t - $ref}]]
+        }
+        puts "comparators [format %-7s $cell] $corner [string trim [slurp $f]]"
+    }
+}
+if {[dict get $opts -report] eq ""} exit 0
+
+# ---- report and plot (full runs only) ----------------------------------------------------------
+set corners [dict get $opts -corners]
+set levels {0 1.1 2.2 3.3}
+set colours {tt black ss blue ff red sf green fs orange}
+set series {}
+foreach {cell ref} $comparators {
+    foreach corner $corners {
+        set pts {}
+        foreach x [column $corner transfer v(a)] y [column $corner transfer "v(y_$cell)"] i [lsearch -all [column $corner transfer v(a)] *] {
+            if {$i % 10 == 0} { lappend pts $x $y }
+        }
+        lappend series [list "$cell $corner" [dict get $colours $corner] $pts]
+    }
+}
+set plotfile [dict get $opts -plot]
+set plotted [plot::xy $plotfile "qcmp_n / qcmp_i / qcmp_p: DC transfer, extracted R+C, five corners" "input A (V)" "Y (V)" [list 0 $vdd 0 $vdd] $series]
+
+set r "# Comparators qcmp_n, qcmp_i, qcmp_p\n\nGenerated by `make comparators` from the extracted (R+C) cells at $cq::temperature C, VDD $vdd V.\n\n"
+append r "## Topology: which diode goes where\n\n"
+append r "The paper (seed 000, eqs. 3-4) lowers the switching point of an inverter by feeding its pfet source from a diode-connected device (v_x = VDD - Vth) and, mirrored, raises it by lifting the nfet source. "
+append r "Its first-order result v_i = (VDD - Vth)/2 assumes k_n = k_p and equal Vth; it gives 1.2-1.4 V here, far above 0.55 V, because in this kit one diode only moves the threshold from 1.65 V to about 0.82 V (a first sweep, ../shared/guide/tool-facts.md). "
+append r "So qcmp_n feeds its first inverter through **two nfet diodes in series from VPWR** (v_x = VDD - 2 Vthn), and qcmp_p lifts its first inverter's ground through **two pfet diodes to VGND** (v_y = 2 |Vthp|). "
+append r "The diodes are the same type as the device that sets the threshold (the pfet pull-up's headroom is set by nfet Vth in qcmp_n, and vice versa), which partly tracks the corners. "
+append r "A restoring inverter (skewed towards the first stage's reduced swing) makes each output full-swing and non-inverting: Y = 1 when A is above the reference. qcmp_i is a plain ratioed inverter plus the restoring inverter.\n\n"
+append r "Threshold definition: the input where Y crosses its own mid-swing, (max + min)/2 of Y over a 0-3.3 V DC sweep (2 mV steps). "
+append r "Noise-margin band: each threshold must lie in the middle half of its decision interval, reference ± $band V (0.55 ± 0.275, 1.65 ± 0.275, 2.75 ± 0.275 V); `make test` fails if it does not at [join $band_corners { and }]. Goal ± $goal V.\n\n"
+append r "## Corners: what the kit's names are\n\n| corner | Vth n (V) | Vth p (V) | nfet | pfet |\n|---|---|---|---|---|\n"
+set ref_n [lsearch -inline -index 0 $sizes n]; set ref_p [lsearch -inline -index 0 $sizes p]
+foreach corner $corners {
+    set n $vth($corner,$ref_n); set p $vth($corner,$ref_p)
+    set nt $vth(tt,$ref_n); set pt $vth(tt,$ref_p)
+    set speed {{v t} {expr {abs($v - $t) < 0.02 ? "typical" : ($v < $t ? "fast" : "slow")}}}
+    append r [format "| %s | %.3f | %.3f | %s | %s |\n" $corner $n $p [apply $speed $n $nt] [apply $speed $p $pt]]
+}
+append r "\nMeasured at W/L [lrange $ref_n 1 2] (n) and [lrange $ref_p 1 2] (p): a lower Vth means the faster device. The kit's `sf` section is fast nfet / slow pfet and `fs` is slow nfet / fast pfet (the corner names below are the kit's).\n\n"
+append r "## Vth at the sizes used (constant current 100 nA x W/L, |Vds| = 0.1 V, Vsb = 0)\n\n| device W/L (um) | [join $corners { | }] |\n|---|[string repeat ---| [llength $corners]]\n"
+foreach s $sizes {
+    lassign $s type w l
+    append r "| ${type}fet $w/$l | [join [lmap c $corners {format %.3f $vth($c,$s)}] { | }] |\n"
+}
+append r "\n## First order beside simulation\n\n"
+append r "First order, paper's assumptions (k_n = k_p, Vth = Vthn of the diode size) for the topology drawn here: qcmp_n v_x = VDD - 2 Vthn and v_i = v_x / 2; qcmp_p v_y = 2 |Vthp| and v_i = (VDD + v_y) / 2; qcmp_i v_i = VDD / 2. "
+append r "With two different Vth (still k_n = k_p), v_i = (v_x + Vthn - |Vthp|) / 2 for qcmp_n and its mirror for qcmp_p; that column is 'first order, Vthn != Vthp'.\n\n"
+append r "| cell | corner | v_x or v_y sim (V) | v_x or v_y first order (V) | threshold first order (V) | first order, Vthn != Vthp (V) | first stage sim (V) | threshold Y sim (V) | reference (V) | error (V) | margin to nearer level (V) |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
+set dn [lsearch -inline -index 0 $sizes n]
+foreach {cell ref} $comparators {
+    foreach corner $corners {
+        set vn $vth($corner,[lsearch -inline -exact $sizes {n 0.42 0.5}])
+        set vp $vth($corner,[lsearch -inline -exact $sizes {p 0.42 0.5}])
+        switch $cell {
+            qcmp_n { set fx [expr {$vdd - 2*$vn}]; set fi [expr {$fx/2}]; set fi2 [expr {($fx + $vn - $vp)/2}]; set sx [format %.3f $vshift($corner,$cell)]; set fxs [format %.3f $fx] }
+            qcmp_p { set fx [expr {2*$vp}]; set fi [expr {($vdd + $fx)/2}]; set fi2 [expr {($vdd + $fx + $vn - $vp)/2}]; set sx [format %.3f $vshift($corner,$cell)]; set fxs [format %.3f $fx] }
+            default { set fi [expr {$vdd/2}]; set fi2 [expr {($vdd + $vn - $vp)/2}]; set sx -; set fxs - }
+        }
+        set t $th($corner,$cell)
+        set lo [expr {$ref - 0.55}]; set hi [expr {$ref + 0.55}]
+        set margin [expr {$t eq "" ? "" : min($t - $lo, $hi - $t)}]
+        lappend worst($cell) $margin
+        append r [format "| %s | %s | %s | %s | %.3f | %.3f | %s | %s | %.2f | %s | %s |\n" $cell $corner $sx $fxs $fi $fi2 \
+            [expr {$th1($corner,$cell) eq "" ? "-" : [format %.3f $th1($corner,$cell)]}] \
+            [expr {$t eq "" ? "none" : [format %.3f $t]}] $ref [expr {$t eq "" ? "-" : [format %+.3f [expr {$t - $ref}]]}] \
+            [expr {$margin eq "" ? "-" : [format %.3f $margin]}]]
+    }
+}
+append r "\nMargin = distance from the threshold to the nearer adjacent quaternary level (levels at reference ± 0.55 V).\n\n"
+append r "## Worst-corner margin\n\n| cell | reference (V) | thresholds [join $corners /] (V) | worst margin (V) | within ± $band at [join $band_corners /] | within goal ± $goal at all corners |\n|---|---|---|---|---|---|\n"
+foreach {cell ref} $comparators {
+    set ts [lmap c $corners {set th($c,$cell)}]
+    set inband [expr {[lsearch -exact $ts ""] < 0 && [tcl::mathop::* {*}[lmap c $band_corners {expr {abs($th($c,$cell) - $ref) <= $band}}]]}]
+    set ingoal [expr {[lsearch -exact $ts ""] < 0 && [tcl::mathop::* {*}[lmap t $ts {expr {abs($t - $ref) <= $goal}}]]}]
+    append r [format "| %s | %.2f | %s | %.3f | %s | %s |\n" $cell $ref [join [lmap t $ts {format %.3f $t}] /] \
+        [tcl::mathfunc::min {*}$worst($cell)] [expr {$inband ? "yes" : "**no**"}] [expr {$ingoal ? "yes" : "no"}]]
+}
+append r "\n## Transfer curves\n\n"
+append r [expr {$plotted ? "![DC transfer curves](../build/comparators/transfer.png) (`build/comparators/transfer.png`, generated)\n" : "(PNG not written: ImageMagick convert missing)\n"}]
+append r "\n## Where first order is off, and why\n\n"
+append r "- v_x and v_y: the diode stack's drop is close to the sum of the diodes' Vth but not equal: the upper diode's source sits above the substrate (body effect raises its Vth) and a diode carries its subthreshold current with Vgs a little below Vth; the simulated shift is therefore a few hundred mV different from 2 Vth.\n"
+append r "- Thresholds: k_n = k_p does not hold (the sizes are deliberately ratioed: in qcmp_n the pull-up pfet works from a supply 2 Vth low, in weak or moderate inversion near the switching point, where the square law does not apply), and the pfet of qcmp_n has its body at VDD while its source is at v_x (body effect, |Vthp| larger than measured at Vsb = 0). "
+append r "The first-order column therefore misses by hundreds of mV; the simulated extracted cells are what the band test uses.\n"
+append r "- qcmp_i: a plain inverter's first-order point VDD/2 holds only for k_n = k_p; the drawn ratio corrects for mobility.\n"
+spit [dict get $opts -report] $r
+puts "report   [dict get $opts -report]"

@@ -1,0 +1,43 @@
+# Minimal XY line plots to PNG through ImageMagick's convert (no plotting library on the machine).
+# plot::xy OUT TITLE XLABEL YLABEL {xmin xmax ymin ymax} SERIES
+#   SERIES: list of {label colour {x0 y0 x1 y1 ...}}
+namespace eval plot {
+    variable font /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf
+}
+proc plot::xy {out title xlabel ylabel range series} {
+    variable font
+    lassign $range x0 x1 y0 y1
+    set W 900; set H 560; set L 70; set R 180; set T 40; set B 60
+    set pw [expr {$W - $L - $R}]; set ph [expr {$H - $T - $B}]
+    set px {{x} {upvar x0 x0 x1 x1 L L pw pw; format %.1f [expr {$L + ($x - $x0) / ($x1 - $x0) * $pw}]}}
+    set py {{y} {upvar y0 y0 y1 y1 T T ph ph; format %.1f [expr {$T + $ph - ($y - $y0) / ($y1 - $y0) * $ph}]}}
+    set cmd [list convert -size ${W}x$H xc:white]
+    if {[file exists $font]} { lappend cmd -font $font }
+    lappend cmd -stroke gray80 -strokewidth 1 -fill none
+    for {set i 0} {$i <= 10} {incr i} {
+        set x [expr {$x0 + ($x1 - $x0) * $i / 10.0}]; set y [expr {$y0 + ($y1 - $y0) * $i / 10.0}]
+        lappend cmd -draw "line [apply $px $x],$T [apply $px $x],[expr {$T+$ph}]" -draw "line $L,[apply $py $y] [expr {$L+$pw}],[apply $py $y]"
+    }
+    lappend cmd -stroke black -draw "rectangle $L,$T [expr {$L+$pw}],[expr {$T+$ph}]"
+    set k 0
+    foreach s $series {
+        lassign $s label colour pts
+        set poly {}
+        foreach {x y} $pts { lappend poly "[apply $px $x],[apply $py $y]" }
+        if {[llength $poly] > 1} { lappend cmd -stroke $colour -strokewidth 2 -fill none -draw "polyline [join $poly { }]" }
+        set ly [expr {$T + 16 + 18 * $k}]
+        lappend cmd -stroke $colour -draw "line [expr {$L+$pw+10}],[expr {$ly-4}] [expr {$L+$pw+30}],[expr {$ly-4}]"
+        lappend cmd -stroke none -fill black -pointsize 12 -draw "text [expr {$L+$pw+35}],$ly '$label'" -fill none
+        incr k
+    }
+    lappend cmd -stroke none -fill black -pointsize 16 -draw "text $L,25 '$title'" -pointsize 13
+    lappend cmd -draw "text [expr {$L + $pw/2 - 30}],[expr {$H - 15}] '$xlabel'" -draw "text 5,[expr {$T - 8}] '$ylabel'"
+    for {set i 0} {$i <= 10} {incr i 2} {
+        set x [expr {$x0 + ($x1 - $x0) * $i / 10.0}]; set y [expr {$y0 + ($y1 - $y0) * $i / 10.0}]
+        lappend cmd -draw "text [expr {[apply $px $x] - 10}],[expr {$T+$ph+18}] '[format %.2f $x]'"
+        lappend cmd -draw "text [expr {$L - 40}],[expr {[apply $py $y] + 4}] '[format %.2f $y]'"
+    }
+    lappend cmd $out
+    if {[catch {exec {*}$cmd} err]} { puts stderr "plot: $out not written: $err"; return 0 }
+    return 1
+}
