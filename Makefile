@@ -107,7 +107,7 @@ checks: $(foreach c,$(CELLS),$(foreach k,$(CHECKS),$(B)/$(c)/check/$(k).txt))
 
 test:
 	@rm -rf $(B)/*/check $(B)/damage $(B)/lib
-	@$(MAKE) --no-print-directory -k checks $(if $(CELL),,library_checks damage reports/row_cells.md); \
+	@$(MAKE) --no-print-directory -k checks $(if $(CELL),,library_checks damage reports/row_cells.md $(CMP_CHECKS)); \
 	 set -o pipefail; $(TCLSH) scripts/summary.tcl $(B) $(CHECKS) | tee $(B)/summary.md
 
 clean:
@@ -118,7 +118,7 @@ D := $(B)/damage
 caught = if grep -q '^FAIL' $(1); then echo "PASS caught: $$(cut -c6- $(1) | cut -c1-80)" > $(2); \
          else echo "FAIL not caught: $$(cat $(1) 2>/dev/null)" > $(2); fi; \
          printf '%-8s %-18s %s\n' damage $(notdir $(patsubst %/,%,$(dir $(2)))) "$$(cat $(2))"
-DAMAGE  := li_spacing_magic li_spacing_klayout contact_removed_lvs width_changed_lvs buf2_node_cut_lvs buf2_node_cut_sim lef_pin_moved
+DAMAGE  := qcmp_n_diode_open_threshold qcmp_n_diode_open_lvs li_spacing_magic li_spacing_klayout contact_removed_lvs width_changed_lvs buf2_node_cut_lvs buf2_node_cut_sim lef_pin_moved liberty_delay_halved
 damage: $(foreach d,$(DAMAGE),$(D)/$(d)/result.txt)
 
 # li1 strip 0.04 um from Y: below li.3 (0.17)
@@ -224,3 +224,71 @@ comparators: reports/comparators.md
 reports/comparators.md $(CMP_CHECKS) &: $(foreach c,$(COMPARATORS),$(B)/$(c)/cell.pex.spice $(call src,$(c)).cdl) scripts/comparators.tcl scripts/plot.tcl
 	@$(TCLSH) scripts/comparators.tcl -work $(B)/comparators -checks '$(B)/%1$$s/check/threshold_%2$$s.txt' \
 	   -report reports/comparators.md -plot $(abspath $(B))/comparators/transfer.png
+# planted fault: qcmp_n's upper diode cut off VPWR (its li1 drain/gate strap removed) in a copy:
+# both the threshold test and LVS against the intact CDL must fail
+$(D)/qcmp_n_diode_open/$(LIB)__qcmp_n.mag: $(call src,qcmp_n).mag
+	@$(TCLSH) scripts/damage.tcl $< $@ remove locali 916 51 950 831
+$(D)/qcmp_n_diode_open_threshold/result.txt: $(D)/qcmp_n_diode_open/$(LIB)__qcmp_n.mag $(foreach c,$(COMPARATORS),$(B)/$(c)/cell.pex.spice)
+	@mkdir -p $(@D)
+	@CQ_MAG=$(abspath $<) CQ_MODE=pex CQ_OUT=$(abspath $(@D))/pex/qcmp_n.spice $(MAGIC) scripts/magic/extract.tcl >/dev/null 2>&1
+	@$(TCLSH) scripts/comparators.tcl -corners "tt ss" -pex qcmp_n=$(@D)/pex/qcmp_n.spice -work $(@D)/work \
+	   -checks '$(@D)/%1$$s_%2$$s.txt' > $(@D)/log 2>&1; \
+	 $(TCLSH) scripts/collect.tcl $(@D)/check.txt $(@D)/qcmp_n_tt.txt $(@D)/qcmp_n_ss.txt
+	@$(call caught,$(@D)/check.txt,$@)
+$(D)/qcmp_n_diode_open_lvs/result.txt: $(D)/qcmp_n_diode_open/$(LIB)__qcmp_n.mag $(call src,qcmp_n).cdl
+	@mkdir -p $(@D)
+	@CQ_MAG=$(abspath $<) CQ_MODE=lvs CQ_OUT=$(abspath $(@D))/ext/qcmp_n.spice $(MAGIC) scripts/magic/extract.tcl >/dev/null 2>&1
+	@$(TCLSH) scripts/lvs.tcl $(@D)/ext/qcmp_n.spice $(word 2,$^) $(LIB)__qcmp_n $(@D)/lvs.report $(@D)/check.txt >/dev/null 2>&1
+	@$(call caught,$(@D)/check.txt,$@)
+
+# ---- Liberty: one ngspice session per corner; committed; checked by regeneration and re-simulation --
+CORNERS := $(shell echo 'source tech/template.tcl; puts $$cq::corners' | $(TCLSH))
+LIBERTY := $(foreach k,$(CORNERS),lib/$(LIB)__$(k).lib)
+PEX_ALL := $(foreach c,$(ALL_CELLS),$(B)/$(c)/cell.pex.spice)
+liberty: $(LIBERTY)
+lib/$(LIB)__%.lib: $(PEX_ALL) scripts/liberty.tcl
+	@$(TCLSH) scripts/liberty.tcl $* $@ $(B)/liberty/$* $(ALL_CELLS)
+
+LIB_CHECKS := $(foreach k,$(CORNERS),$(L)/check/liberty_regen_$(k).txt) $(L)/check/liberty_sta.txt \
+              $(foreach k,tt ss,$(L)/check/liberty_resim_$(k).txt) $(L)/check/liberty_bad_corner.txt \
+              $(L)/check/liberty_no_netlist.txt $(L)/check/liberty_ngspice_fails.txt
+library_checks: $(LIB_CHECKS)
+# the committed Liberty must equal a fresh one (numbers compared to 4 significant digits)
+$(L)/check/liberty_regen_%.txt: $(PEX_ALL) scripts/liberty.tcl
+	@mkdir -p $(@D) $(L)/liberty
+	@$(TCLSH) scripts/liberty.tcl $* $(L)/liberty/$(LIB)__$*.lib $(L)/liberty/$* $(ALL_CELLS) > $(L)/liberty/$*.log 2>&1; \
+	 $(TCLSH) scripts/same_liberty.tcl lib/$(LIB)__$*.lib $(L)/liberty/$(LIB)__$*.lib $@
+	$(call progress,lib,liberty-regen-$*)
+$(L)/check/liberty_resim_%.txt: $(PEX_ALL) scripts/liberty_check.tcl
+	@mkdir -p $(@D)
+	@$(TCLSH) scripts/liberty_check.tcl $* lib/$(LIB)__$*.lib $(L)/resim_$* $(L)/resim_$*/result > /dev/null 2>&1; \
+	 $(TCLSH) scripts/collect.tcl $@ $(L)/resim_$*/result/*.txt
+	$(call progress,lib,liberty-resim-$*)
+$(L)/check/liberty_sta.txt: tests/cases/sta_rowcells.v scripts/sta_check.tcl
+	@mkdir -p $(@D)
+	@CQ_LIBS="$(abspath $(LIBERTY))" CQ_NETLIST=tests/cases/sta_rowcells.v CQ_TOP=sta_rowcells \
+	  sta -no_init -no_splash -exit scripts/sta_check.tcl > $(L)/sta.log 2>&1; \
+	 if grep -qi 'warning\|error' $(L)/sta.log; then echo "FAIL $$(grep -i -m1 'warning\|error' $(L)/sta.log)" > $@; \
+	 elif grep -q 'data arrival time' $(L)/sta.log; then echo "PASS $(words $(LIBERTY)) corners read without warnings; path timed: $$(grep -m1 'data arrival time' $(L)/sta.log | xargs)" > $@; \
+	 else echo "FAIL no timed path in $(L)/sta.log" > $@; fi
+	$(call progress,lib,liberty-sta)
+# bad input leaves the committed Liberty untouched
+lib_untouched = sum=$$(md5sum lib/$(LIB)__tt.lib); $(1) > $(L)/$(2).log 2>&1; rc=$$?; \
+	if [ $$rc -ne 0 ] && grep -q '$(3)' $(L)/$(2).log && [ "$$sum" = "$$(md5sum lib/$(LIB)__tt.lib)" ]; \
+	then echo "PASS exit $$rc, '$$(grep -m1 '$(3)' $(L)/$(2).log | cut -c1-70)', committed Liberty untouched" > $@; \
+	else echo "FAIL rc=$$rc: $$(tail -1 $(L)/$(2).log)" > $@; fi
+$(L)/check/liberty_bad_corner.txt:
+	@mkdir -p $(@D)
+	@$(call lib_untouched,$(TCLSH) scripts/liberty.tcl xx lib/$(LIB)__tt.lib $(L)/bad inv_1,bad_corner,unknown corner)
+$(L)/check/liberty_no_netlist.txt:
+	@mkdir -p $(@D) $(L)/empty
+	@$(call lib_untouched,CQ_BUILD=$(L)/empty $(TCLSH) scripts/liberty.tcl tt lib/$(LIB)__tt.lib $(L)/bad inv_1,no_netlist,no extracted netlist)
+$(L)/check/liberty_ngspice_fails.txt: $(B)/inv_1/cell.pex.spice
+	@mkdir -p $(@D)
+	@$(call lib_untouched,CQ_NGSPICE=false $(TCLSH) scripts/liberty.tcl tt lib/$(LIB)__tt.lib $(L)/bad inv_1,ngspice_fails,ngspice)
+# damage: one delay halved (the one the re-simulation picks for inv_1) must be caught
+$(D)/liberty_delay_halved/result.txt: $(B)/inv_1/cell.pex.spice scripts/liberty_check.tcl
+	@mkdir -p $(@D)
+	@$(TCLSH) scripts/halve_delay.tcl lib/$(LIB)__tt.lib $(@D)/$(LIB)__tt.lib "$$($(TCLSH) scripts/liberty_check.tcl tt lib/$(LIB)__tt.lib x x -pick | grep '__inv_1 ')"
+	@$(TCLSH) scripts/liberty_check.tcl tt $(@D)/$(LIB)__tt.lib $(@D)/work $(@D)/res > /dev/null 2>&1; \
+	 cp $(@D)/res/inv_1.txt $(@D)/check.txt; $(call caught,$(@D)/check.txt,$@)

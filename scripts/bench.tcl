@@ -25,7 +25,7 @@ set vdd $cq::vdd
 set slew 72e-12                     ;# 20-80 %
 set ramp [expr {$slew / 0.6}]       ;# full-swing ramp time
 set load 10e-15
-set period 2e-9
+set period [expr {[dict get $info settle] * 1e-9}]   ;# one vector per settle time (cell.tcl)
 
 proc finish {status detail {metrics {}}} {
     global result work
@@ -38,57 +38,22 @@ proc spit {file text} { set f [open $file w]; puts -nonewline $f $text; close $f
 
 # ports of the extracted subcircuit, in its own order
 set text [slurp $pex]
-if {![regexp -line "^\\.subckt $sub (.*)$" $text -> ports]} { finish FAIL "no .subckt $sub in $pex" }
+set ports [cq::subckt_ports $pex $sub]
+if {$ports eq ""} { finish FAIL "no .subckt $sub in $pex" }
 set ndev [regexp -all -line {^X\S*\s.*sky130_fd_pr__[np]fet} $text]
 
 # ---- vectors and the model's answers (Icarus) -------------------------------------------------
 set n [llength $ins]
 set radix [expr {$kind eq "quaternary" ? 4 : 2}]
-set bits [expr {$radix == 4 ? 2 : 1}]
-# reflected Gray sequence in base radix over n digits (one digit moves by one a step), then back
-proc gray {radix n} {
-    set seq {}
-    for {set i 0} {$i < $radix ** $n} {incr i} {
-        set digits {}; set v $i
-        for {set k 0} {$k < $n} {incr k} { lappend digits [expr {$v % $radix}]; set v [expr {$v / $radix}] }
-        set code 0
-        for {set k [expr {$n-1}]} {$k >= 0} {incr k -1} {
-            set d [lindex $digits $k]
-            if {$k < $n - 1 && ([lindex $digits [expr {$k+1}]] % 2)} { set d [expr {$radix - 1 - $d}] }
-            set code [expr {$code * $radix + $d}]
-        }
-        lappend seq $code
-    }
-    return $seq
-}
-proc digit {code k n radix} { expr {($code / ($radix ** ($n - 1 - $k))) % $radix} }
 if {$kind in {logic quaternary}} {
-    set vectors [gray $radix $n]
+    set vectors [cq::gray $radix $n]
     set vectors [concat $vectors [lrange [lreverse $vectors] 1 end]]
 } else { set vectors {0} }
 proc level {code k} {
     global n radix vdd
-    expr {[digit $code $k $n $radix] * $vdd / ($radix - 1)}
+    expr {[cq::digit $code $k $n $radix] * $vdd / ($radix - 1)}
 }
-set model [cq::cell_dir $cell]/$sub.v
-set tb "`timescale 1ns/1ps\nmodule tb;\n"
-foreach p $ins { append tb "  reg \[[expr {$bits-1}]:0\] $p;\n" }
-dict for {pn p} $comps { append tb "  wire $pn = ~$p;\n" }
-foreach p $outs { append tb "  wire $p;\n" }
-set conns [lmap p [concat $ins [dict keys $comps] $outs] { string cat ".$p" "($p)" }]
-append tb "  $sub dut([join $conns ,]);\n  initial begin\n"
-foreach v $vectors {
-    set k 0
-    foreach p $ins { append tb "    $p = [digit $v $k $n $radix];\n"; incr k }
-    append tb "    #1 \$display(\"V [join [lmap p $outs {string cat %b}] { }]\", [join $outs ,]);\n"
-}
-append tb "  end\nendmodule\n"
-spit $work/tb.v $tb
-if {[catch {exec iverilog -o $work/tb.vvp $work/tb.v $model 2>@1} err]} { finish FAIL "iverilog: $err" }
-set expected {}
-foreach line [split [exec vvp -n $work/tb.vvp] \n] {
-    if {[regexp {^V (.*)$} $line -> bits]} { lappend expected $bits }
-}
+if {[catch {cq::run_model $cell $ins $comps $radix $vectors $work} expected]} { finish FAIL $expected }
 
 # ---- ngspice deck --------------------------------------------------------------------------------
 set deck "* $sub at $corner, extracted with parasitics\n"
@@ -122,7 +87,7 @@ if {$kind in {logic quaternary}} {
         lappend meas "meas tran q_$k integ i(VPWR) from=$t0 to=[expr {$t0 + $period}]"
         # the input that moves at step k, and the middle of its step
         set prev [lindex $vectors [expr {$k-1}]]; set cur [lindex $vectors $k]
-        for {set i 0} {$i < $n} {incr i} { if {[digit $prev $i $n $radix] != [digit $cur $i $n $radix]} break }
+        for {set i 0} {$i < $n} {incr i} { if {[cq::digit $prev $i $n $radix] != [cq::digit $cur $i $n $radix]} break }
         set pin [lindex $ins $i]
         set mid [expr {([level $prev $i] + [level $cur $i]) / 2}]
         foreach p $outs o0 [lindex $expected [expr {$k-1}]] o1 [lindex $expected $k] {

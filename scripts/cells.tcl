@@ -22,7 +22,9 @@ proc cq::cell_info {cell} {
     foreach v {kind inputs outputs} { dict set info $v [$i eval set $v] }
     dict set info complements {}
     # optional: complements {A_N A ...} (complement input -> its true input, driven inverted)
-    foreach v {complements} { if {[$i eval info exists $v]} { dict set info $v [$i eval set $v] } }
+    # optional: settle (ns) the characterisation waits after an edge (default 4; slow cells say more)
+    dict set info settle 4.0
+    foreach v {complements settle} { if {[$i eval info exists $v]} { dict set info $v [$i eval set $v] } }
     interp delete $i
     return $info
 }
@@ -39,4 +41,61 @@ proc cq::mag_bbox {mag} {
 proc cq::cell_width {mag} {
     lassign [cq::mag_bbox $mag] x0 y0 x1 y1 scale
     return [expr {($x1 - $x0) * $scale}]
+}
+
+# reflected Gray sequence in base radix over n digits: one digit moves by one between neighbours
+proc cq::gray {radix n} {
+    set seq {}
+    for {set i 0} {$i < $radix ** $n} {incr i} {
+        set digits {}; set v $i
+        for {set k 0} {$k < $n} {incr k} { lappend digits [expr {$v % $radix}]; set v [expr {$v / $radix}] }
+        set code 0
+        for {set k [expr {$n-1}]} {$k >= 0} {incr k -1} {
+            set d [lindex $digits $k]
+            if {$k < $n - 1 && ([lindex $digits [expr {$k+1}]] % 2)} { set d [expr {$radix - 1 - $d}] }
+            set code [expr {$code * $radix + $d}]
+        }
+        lappend seq $code
+    }
+    return $seq
+}
+# digit k (0 = the first input, most significant) of an input code
+proc cq::digit {code k n radix} { expr {($code / ($radix ** ($n - 1 - $k))) % $radix} }
+
+# Run a cell's Verilog model in Icarus on input codes; returns one "o1 o2 ..." string per code.
+#   ins: enumerated inputs (most significant first); comps: complement input -> true input;
+#   radix 2 (binary) or 4 (quaternary, a 2-bit level code per input)
+proc cq::run_model {cell ins comps radix vectors work} {
+    set sub [cq::libcell $cell]
+    set outs [dict get [cq::cell_info $cell] outputs]
+    set n [llength $ins]
+    set width [expr {$radix == 4 ? 2 : 1}]
+    set tb "`timescale 1ns/1ps\nmodule tb;\n"
+    foreach p $ins { append tb "  reg \[[expr {$width-1}]:0\] $p;\n" }
+    dict for {pn p} $comps { append tb "  wire $pn = ~$p;\n" }
+    foreach p $outs { append tb "  wire $p;\n" }
+    set conns [lmap p [concat $ins [dict keys $comps] $outs] { string cat ".$p" "($p)" }]
+    append tb "  $sub dut([join $conns ,]);\n  initial begin\n"
+    foreach v $vectors {
+        set k 0
+        foreach p $ins { append tb "    $p = [cq::digit $v $k $n $radix];\n"; incr k }
+        append tb "    #1 \$display(\"V [join [lmap p $outs {string cat %b}] { }]\", [join $outs ,]);\n"
+    }
+    append tb "  end\nendmodule\n"
+    file mkdir $work
+    set f [open $work/tb.v w]; puts -nonewline $f $tb; close $f
+    if {[catch {exec iverilog -o $work/tb.vvp $work/tb.v [cq::cell_dir $cell]/$sub.v 2>@1} err]} { error "iverilog: $err" }
+    set result {}
+    foreach line [split [exec vvp -n $work/tb.vvp] \n] {
+        if {[regexp {^V (.*)$} $line -> values]} { lappend result $values }
+    }
+    return $result
+}
+
+# Port list of subckt `sub` in a SPICE file (continuation lines joined); "" when absent.
+proc cq::subckt_ports {file sub} {
+    set f [open $file]; set text [read $f]; close $f
+    regsub -all {\n\+} $text { } text
+    if {![regexp -line "^\\.subckt $sub (.*)$" $text -> ports]} { return "" }
+    return [string trim $ports]
 }

@@ -36,7 +36,8 @@ foreach {cell ref} $comparators {
 foreach {cell path} [dict get $opts -pex] { set pex($cell) $path }
 foreach {cell ref} $comparators {
     if {![file exists $pex($cell)]} { puts stderr "error: $pex($cell) missing: run make build/$cell/cell.pex.spice"; exit 2 }
-    if {![regexp -line "^\\.subckt [cq::libcell $cell] (.*)$" [slurp $pex($cell)] -> ports($cell)]} {
+    set ports($cell) [cq::subckt_ports $pex($cell) [cq::libcell $cell]]
+    if {$ports($cell) eq ""} {
         puts stderr "error: $pex($cell) has no subckt [cq::libcell $cell]"; exit 2
     }
 }
@@ -57,7 +58,7 @@ proc probe_nodes {cell} {
 }
 array set data {}
 foreach corner [dict get $opts -corners] {
-    set dir $work/$corner; file mkdir $dir
+    set dir [file normalize $work/$corner]; file mkdir $dir
     set d "* comparators at $corner\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner\n"
     foreach {cell ref} $comparators { append d ".include [file normalize $pex($cell)]\n" }
     append d ".temp $cq::temperature\nVPWR VPWR 0 $vdd\nVGND VGND 0 0\nVA a 0 0\nVG g 0 0\nEGP gp 0 g 0 -1\n"
@@ -120,7 +121,7 @@ foreach corner [dict get $opts -corners] {
     set k 0
     foreach s $sizes {
         lassign $s type w l
-        set i [lmap v [column $corner vth "i(vd$k)"] {expr {abs($v)}}]
+        set i [lmap v [column $corner vth "i(VD$k)"] {expr {abs($v)}}]
         set vth($corner,$s) [crossing $vg $i [expr {100e-9 * $w / $l}]]
         incr k
     }
@@ -154,7 +155,7 @@ foreach {cell ref} $comparators {
         puts "comparators [format %-7s $cell] $corner [string trim [slurp $f]]"
     }
 }
-if {[dict get $opts -report] eq ""} exit 0
+if {[dict get $opts -report] eq ""} { exit 0 }
 
 # ---- report and plot (full runs only) ----------------------------------------------------------
 set corners [dict get $opts -corners]
@@ -230,11 +231,28 @@ foreach {cell ref} $comparators {
         [tcl::mathfunc::min {*}$worst($cell)] [expr {$inband ? "yes" : "**no**"}] [expr {$ingoal ? "yes" : "no"}]]
 }
 append r "\n## Transfer curves\n\n"
-append r [expr {$plotted ? "![DC transfer curves](../build/comparators/transfer.png) (`build/comparators/transfer.png`, generated)\n" : "(PNG not written: ImageMagick convert missing)\n"}]
+if {$plotted} {
+    append r {![DC transfer curves](../build/comparators/transfer.png) (build/comparators/transfer.png, generated; not committed)}
+    append r "\n"
+} else { append r "(PNG not written: ImageMagick convert missing)\n" }
+# how far first order is off, from the numbers above
+proc mean {l} { expr {[tcl::mathop::+ {*}$l] / double([llength $l])} }
+set dx {}; set dy {}; set dt {}
+foreach corner $corners {
+    set vn $vth($corner,{n 0.42 0.5}); set vp $vth($corner,{p 0.42 0.5})
+    lappend dx [expr {$vshift($corner,qcmp_n) - ($vdd - 2*$vn)}]
+    lappend dy [expr {$vshift($corner,qcmp_p) - 2*$vp}]
+    lappend dt [expr {$th($corner,qcmp_n) - ($vdd - 2*$vn)/2}] [expr {$th($corner,qcmp_p) - ($vdd + 2*$vp)/2}]
+}
 append r "\n## Where first order is off, and why\n\n"
-append r "- v_x and v_y: the diode stack's drop is close to the sum of the diodes' Vth but not equal: the upper diode's source sits above the substrate (body effect raises its Vth) and a diode carries its subthreshold current with Vgs a little below Vth; the simulated shift is therefore a few hundred mV different from 2 Vth.\n"
-append r "- Thresholds: k_n = k_p does not hold (the sizes are deliberately ratioed: in qcmp_n the pull-up pfet works from a supply 2 Vth low, in weak or moderate inversion near the switching point, where the square law does not apply), and the pfet of qcmp_n has its body at VDD while its source is at v_x (body effect, |Vthp| larger than measured at Vsb = 0). "
-append r "The first-order column therefore misses by hundreds of mV; the simulated extracted cells are what the band test uses.\n"
-append r "- qcmp_i: a plain inverter's first-order point VDD/2 holds only for k_n = k_p; the drawn ratio corrects for mobility.\n"
+append r [format "- v_x (qcmp_n) is on average %+.2f V from VDD - 2 Vthn, v_y (qcmp_p) %+.2f V from 2 |Vthp|: the diode stack carries only the first stage's small current, so each diode sits below its Vth (weak inversion) and drops less than Vth; body effect on the upper diode (source above the substrate) pulls the other way but loses.\n" [mean $dx] [mean $dy]]
+append r [format "- Thresholds: first order (k_n = k_p, v_i = v_x / 2 and its mirror) is off by %.2f V on average (worst %.2f V). k_n = k_p does not hold: the sizes are deliberately ratioed, and near the switching point the device working from the shifted rail is in weak or moderate inversion where the square law does not apply; qcmp_n's pfet also has its body at VDD while its source is at v_x (body effect). The simulated, extracted cells are what the band test uses.\n" [mean [lmap v $dt {expr {abs($v)}}]] [tcl::mathfunc::max {*}[lmap v $dt {expr {abs($v)}}]]]
+append r "- The paper's one-diode form (v_x = VDD - Vth, v_i = (VDD - Vth)/2, mirror (VDD + Vth)/2) at these Vth, for reference:\n\n| corner | VDD - Vthn (V) | (VDD - Vthn)/2 (V) | Vthp (V) | (VDD + Vthp)/2 (V) |\n|---|---|---|---|---|\n"
+foreach corner $corners {
+    set vn $vth($corner,{n 0.42 0.5}); set vp $vth($corner,{p 0.42 0.5})
+    append r [format "| %s | %.3f | %.3f | %.3f | %.3f |\n" $corner [expr {$vdd - $vn}] [expr {($vdd - $vn)/2}] $vp [expr {($vdd + $vp)/2}]]
+}
+append r "\n  With one diode the reference points land far from 0.55 and 2.75 V; that is why the cells stack two diodes.\n"
+append r "- qcmp_i: a plain inverter's first-order point VDD/2 holds only for k_n = k_p; the drawn W/L ratio corrects for mobility. Its spread at sf/fs (one device fast, the other slow) is the largest of the three, because nothing in it tracks the skewed corners.\n"
 spit [dict get $opts -report] $r
 puts "report   [dict get $opts -report]"

@@ -1,0 +1,6 @@
+// sky130_cq_mv__qcmp_p: quaternary comparator, Y = 1 when A is above ~2.75 V (non-inverting)
+// A is a quaternary wire modelled as a 2-bit level code: 0..3 = 0, 1.1, 2.2, 3.3 V.
+`timescale 1ns/1ps
+module sky130_cq_mv__qcmp_p (input [1:0] A, output Y);
+  assign Y = (A >= 2'd3);
+endmodule
