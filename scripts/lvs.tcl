@@ -8,7 +8,22 @@ set setup $env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 foreach f [list $layout $cdl] {
     if {![file exists $f]} { puts stderr "error: $f missing"; exit 2 }
 }
-catch {exec netgen -batch lvs "$layout $subckt" "$cdl $subckt" $setup $report >@ stdout 2>@ stderr}
+# a cell built from library cells: its schematic is its CDL after those cells' CDLs
+proc with_subcells {cdl seen} {
+    set f [open $cdl]; set text [read $f]; close $f
+    set out ""
+    foreach {- name} [regexp -all -inline -line "^X.*\\s${cq::lib}__(\\S+)\\s*$" $text] {
+        if {$name in $seen} continue
+        lappend seen $name
+        append out [with_subcells [cq::cell_dir $name]/[cq::libcell $name].cdl $seen]
+        upvar 1 seen outer; set outer $seen
+    }
+    return "$out$text\n"
+}
+set seen {}
+set full [file rootname $report].schematic.cdl
+set f [open $full w]; puts $f [with_subcells $cdl $seen]; close $f
+catch {exec netgen -batch lvs "$layout $subckt" "$full $subckt" $setup $report >@ stdout 2>@ stderr}
 set f [open $report]; set text [read $f]; close $f
 set problems {}
 # A cell without devices (tap, fill) has nothing for netgen to match: it must then be

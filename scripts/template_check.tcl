@@ -19,6 +19,45 @@ foreach line [split $text \n] {
     if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { lappend rects($layer) [list $a $b $c $d] }
 }
 proc has {layer r} { expr {[info exists ::rects($layer)] && [lsearch -exact $::rects($layer) $r] >= 0} }
+set uses [regexp -all -inline -line {^use (\S+) \S+\n(?:timestamp \d+\n)?transform (.*)$} $text]
+if {[llength $uses]} {
+    # built from library cells: one row of them, N orientation (or mirrored in x), abutted
+    # edge to edge from 0 to W; rails, wells and implants are theirs
+    set spans {}
+    foreach {- sub t} $uses {
+        lassign $t a b c d e f
+        set sc [string range $sub [string length "${cq::lib}__"] end]
+        set sw [expr {round([cq::cell_width $cq_root/cells/$sc/$sub.mag] / $unit)}]
+        if {$b != 0 || $d != 0 || $e != 1 || $f != 0 || abs($a) != 1} { lappend bad "$sub placed off the row (transform $t)" }
+        lappend spans [expr {$a == 1 ? [list $c [expr {$c + $sw}]] : [list [expr {$c - $sw}] $c]}]
+    }
+    set x 0
+    foreach sp [lsort -integer -index 0 $spans] {
+        if {[lindex $sp 0] != $x} { lappend bad "gap or overlap at x=[expr {$x*$unit}] um between subcells" }
+        set x [lindex $sp 1]
+    }
+    if {$x != $W} { lappend bad "subcells end at [expr {$x*$unit}] um, the cell at [expr {$W*$unit}] um" }
+} else {
+
+}
+# devices inside their bands, site/class/symmetry properties.  usage: template_check.tcl CELL RESULT
+source [file join [file dirname [info script]] cells.tcl]
+lassign $argv cell result
+set mag [cq::cell_dir $cell]/[cq::libcell $cell].mag
+lassign [cq::mag_bbox $mag] x0 y0 x1 y1 unit
+set f [open $mag]; set text [read $f]; close $f
+set bad {}
+proc u {um} { return [expr {round($um / $::unit)}] }
+set W [expr {$x1 - $x0}]; set H [u $cq::row_height]
+if {$x0 != 0 || $y0 != 0 || $y1 != $H} { lappend bad "FIXED_BBOX $x0 $y0 $x1 $y1 is not 0 0 W [u $cq::row_height]" }
+if {$W % [u $cq::site_width]} { lappend bad "width [expr {$W*$unit}] um is not a whole number of sites" }
+# rects per layer
+set layer ""; array set rects {}
+foreach line [split $text \n] {
+    if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+    if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { lappend rects($layer) [list $a $b $c $d] }
+}
+proc has {layer r} { expr {[info exists ::rects($layer)] && [lsearch -exact $::rects($layer) $r] >= 0} }
 set hr [u [expr {$cq::rail_width / 2}]]; set hl [u [expr {$cq::li_rail_width / 2}]]
 foreach y [list 0 $H] name {VGND VPWR} {
     if {![has metal1 [list 0 [expr {$y-$hr}] $W [expr {$y+$hr}]]]} { lappend bad "$name met1 rail not 0..W x [expr {($y-$hr)*$unit}]..[expr {($y+$hr)*$unit}]" }

@@ -13,6 +13,15 @@ file copy -force $mag $work/
 cd $work
 cq::open_mag $work/[file tail $mag]
 set mode [cq::arg CQ_MODE]
+# A cell built from library cells is flattened first (R extraction of a hierarchy puts resistors
+# at the parent level only); only the parent's labels stay ports.
+set top [cellname list self]
+if {[llength [cellname list children $top]]} {
+    cellname rename $top ${top}_hier
+    flatten -noports $top
+    magic::load $top
+    select top cell
+}
 if {$mode eq "pex"} {
     extract all
     extresist tolerance 1
