@@ -21,11 +21,11 @@ $(foreach c,$(CELLS),$(if $(wildcard cells/$(c)/cell.tcl),,$(error cells/$(c)/ce
 
 CHECKS  := template drc_magic_taps drc_magic_array drc_klayout_taps drc_klayout_array lvs sim_tt sim_ss lef_pins xor_kit
 .SECONDEXPANSION:
-.PHONY: all test cells checks clean references report docs damage library_checks
+.PHONY: all test cells checks clean references report docs damage library_checks liberty liberty-report comparators
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: cells lib/$(LIB).lef $(if $(CELL),,reports/row_cells.md)
+all: cells lib/$(LIB).lef $(if $(CELL),,reports/row_cells.md liberty)
 cells: $(foreach c,$(CELLS),$(B)/$(c)/cell.gds $(B)/$(c)/cell.lef $(B)/$(c)/cell.pex.spice)
 
 src = cells/$(1)/$(LIB)__$(1)
@@ -107,7 +107,7 @@ checks: $(foreach c,$(CELLS),$(foreach k,$(CHECKS),$(B)/$(c)/check/$(k).txt))
 
 test:
 	@rm -rf $(B)/*/check $(B)/damage $(B)/lib
-	@$(MAKE) --no-print-directory -k checks $(if $(CELL),,library_checks damage reports/row_cells.md $(CMP_CHECKS)); \
+	@$(MAKE) --no-print-directory -k checks $(if $(CELL),,library_checks damage reports/row_cells.md $(CMP_CHECKS) reports/liberty.md); \
 	 set -o pipefail; $(TCLSH) scripts/summary.tcl $(B) $(CHECKS) | tee $(B)/summary.md
 
 clean:
@@ -249,7 +249,11 @@ liberty: $(LIBERTY)
 lib/$(LIB)__%.lib: $(PEX_ALL) scripts/liberty.tcl
 	@$(TCLSH) scripts/liberty.tcl $* $@ $(B)/liberty/$* $(ALL_CELLS)
 
-LIB_CHECKS := $(foreach k,$(CORNERS),$(L)/check/liberty_regen_$(k).txt) $(L)/check/liberty_sta.txt \
+# make test regenerates tt and ss (about 10 minutes on 2 cores); `make liberty-regen-all` checks
+# all five corners the same way (another 15 minutes: over the CI budget)
+REGEN_CORNERS ?= tt ss
+liberty-regen-all: ; @$(MAKE) --no-print-directory REGEN_CORNERS="$(CORNERS)" $(foreach k,$(CORNERS),$(L)/check/liberty_regen_$(k).txt)
+LIB_CHECKS := $(foreach k,$(REGEN_CORNERS),$(L)/check/liberty_regen_$(k).txt) $(L)/check/liberty_sta.txt \
               $(foreach k,tt ss,$(L)/check/liberty_resim_$(k).txt) $(L)/check/liberty_bad_corner.txt \
               $(L)/check/liberty_no_netlist.txt $(L)/check/liberty_ngspice_fails.txt
 library_checks: $(LIB_CHECKS)
@@ -292,3 +296,7 @@ $(D)/liberty_delay_halved/result.txt: $(B)/inv_1/cell.pex.spice scripts/liberty_
 	@$(TCLSH) scripts/halve_delay.tcl lib/$(LIB)__tt.lib $(@D)/$(LIB)__tt.lib "$$($(TCLSH) scripts/liberty_check.tcl tt lib/$(LIB)__tt.lib x x -pick | grep '__inv_1 ')"
 	@$(TCLSH) scripts/liberty_check.tcl tt $(@D)/$(LIB)__tt.lib $(@D)/work $(@D)/res > /dev/null 2>&1; \
 	 cp $(@D)/res/inv_1.txt $(@D)/check.txt; $(call caught,$(@D)/check.txt,$@)
+liberty-report: reports/liberty.md
+# reads the committed Liberty as it is (no dependency on it: make test must never regenerate it)
+reports/liberty.md: scripts/report_liberty.tcl scripts/liberty_read.tcl
+	@$(TCLSH) scripts/report_liberty.tcl $@ $(LIBERTY)

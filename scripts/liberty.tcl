@@ -70,7 +70,7 @@ foreach cell $cells {
 # One circuit per cell, all sourced by one control script: one ngspice session per corner, while
 # each transient stays small (one circuit of every instance of every cell needed > 10 GB).
 set control "* sky130_cq_mv characterisation at $corner: one session, one circuit per cell\n.control\n"
-set k 0
+set k 0; set mk 0
 proc level {cell code i} {
     global radix ins vdd
     expr {[cq::digit $code $i [llength $ins($cell)] $radix($cell)] * $vdd / ($radix($cell) - 1)}
@@ -99,40 +99,60 @@ set t0 0.5
 foreach cell $cells {
     set n [llength $ins($cell)]
     set deck "* $cell at $corner\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner\n"
-    append deck ".include [file normalize $build/$cell/cell.pex.spice]\n.temp $cq::temperature\n.option noinit\nVGND VGND 0 0\n"
+    # KLU and a tight truncation-error control: as accurate as 20 ps fixed steps (within 2.5 %),
+    # several times faster on the larger cells
+    append deck ".include [file normalize $build/$cell/cell.pex.spice]\n.temp $cq::temperature\n.option noinit klu reltol=1e-4 trtol=1\nVGND VGND 0 0\n"
     set meas {}; set saves {}; set tstop 0
+    # one instance per (input step, load): its input steps through every slew in turn, a rising
+    # and a falling edge each, and every output that step moves is measured on it (instances cost
+    # memory and time in ngspice; a longer stimulus costs little)
+    set groups [dict create]
     foreach arc $arcs($cell) {
         lassign $arc o pin i c1 c2 sense s
-        foreach slew $slews {
-            set ramp [expr {$slew / 0.6}]
-            set lo [level $cell $c1 $i]; set hi [level $cell $c2 $i]; set mid [expr {($lo + $hi) / 2}]
-            foreach load $loads {
-                set ::cload ${load}p
-                set t1 $t0; set t2 [expr {$t0 + $ramp + $settle($cell)}]; set t3 [expr {$t2 + $ramp + $settle($cell)}]
-                set tstop [expr {max($tstop, $t3)}]
-                set drives {}
-                for {set j 0} {$j < $n} {incr j} {
-                    set p [lindex $ins($cell) $j]
-                    if {$j == $i} {
-                        lappend drives $p "PWL(0 $lo ${t1}n $lo [expr {$t1+$ramp}]n $hi ${t2}n $hi [expr {$t2+$ramp}]n $lo)"
-                    } else { lappend drives $p [level $cell $c1 $j] }
+        dict lappend groups [list $pin $i $c1 $c2] $arc
+    }
+    dict for {key group} $groups {
+        lassign $key pin i c1 c2
+        set npos [llength [lsearch -all -index 6 $group positive_unate]]
+        set lo [level $cell $c1 $i]; set hi [level $cell $c2 $i]; set mid [expr {($lo + $hi) / 2}]
+        foreach load $loads {
+            set ::cload ${load}p
+            set pwl "0 $lo"; set t $t0
+            foreach slew $slews {
+                set ramp [expr {$slew / 0.6}]; set window [expr {$ramp + $settle($cell)}]
+                set edges {}
+                foreach ie {rise fall} from [list $lo $hi] to [list $hi $lo] {
+                    append pwl " ${t}n $from [expr {$t + $ramp}]n $to"
+                    lappend edges $ie $t
+                    set t [expr {$t + $window}]
                 }
-                instance $cell $k $drives $outs($cell)
-                # input rising edge gives output rise (positive) or fall (negative), and back
-                set e1 [expr {$s eq "positive_unate" ? "rise" : "fall"}]; set e2 [expr {$e1 eq "rise" ? "fall" : "rise"}]
-                foreach edge [list $e1 $e2] ts [list $t1 $t2] ie {rise fall} {
-                    set lo20 [expr {0.2*$vdd}]; set hi80 [expr {0.8*$vdd}]
-                    lappend meas "meas tran d${edge}_$k trig v(${pin}_$k) val=$mid $ie=1 td=${ts}n targ v(${o}_$k) val=[expr {$vdd/2}] $edge=1 td=${ts}n"
-                    if {$edge eq "rise"} {
-                        lappend meas "meas tran t${edge}_$k trig v(${o}_$k) val=$lo20 rise=1 td=${ts}n targ v(${o}_$k) val=$hi80 rise=1 td=${ts}n"
-                    } else {
-                        lappend meas "meas tran t${edge}_$k trig v(${o}_$k) val=$hi80 fall=1 td=${ts}n targ v(${o}_$k) val=$lo20 fall=1 td=${ts}n"
+                foreach arc $group {
+                    lassign $arc o - - - - sense s
+                    # input rising edge gives output rise (positive) or fall (negative), and back
+                    set e1 [expr {$s eq "positive_unate" ? "rise" : "fall"}]; set e2 [expr {$e1 eq "rise" ? "fall" : "rise"}]
+                    foreach edge [list $e1 $e2] {ie ts} $edges {
+                        set lo20 [expr {0.2*$vdd}]; set hi80 [expr {0.8*$vdd}]
+                        lappend meas "meas tran d${edge}_$mk trig v(${pin}_$k) val=$mid $ie=1 td=${ts}n targ v(${o}_$k) val=[expr {$vdd/2}] $edge=1 td=${ts}n"
+                        if {$edge eq "rise"} {
+                            lappend meas "meas tran t${edge}_$mk trig v(${o}_$k) val=$lo20 rise=1 td=${ts}n targ v(${o}_$k) val=$hi80 rise=1 td=${ts}n"
+                        } else {
+                            lappend meas "meas tran t${edge}_$mk trig v(${o}_$k) val=$hi80 fall=1 td=${ts}n targ v(${o}_$k) val=$lo20 fall=1 td=${ts}n"
+                        }
+                        # supply energy is the whole cell's: shared by the outputs this step moves
+                        lappend meas "meas tran q${edge}_$mk integ i(VP$k) from=${ts}n to=[expr {$ts + $window}]n"
                     }
-                    lappend meas "meas tran q${edge}_$k integ i(VP$k) from=${ts}n to=[expr {$ts + $ramp + $settle($cell)}]n"
+                    lappend point($cell,$o,$pin,$s) [list $slew $load $mk $c1 $c2 $window [llength $group] $npos]
+                    incr mk
                 }
-                lappend point($cell,$o,$pin,$s) [list $slew $load $k $c1 $c2 [expr {$ramp + $settle($cell)}]]
-                incr k
             }
+            set tstop [expr {max($tstop, $t)}]
+            set drives {}
+            for {set j 0} {$j < $n} {incr j} {
+                set p [lindex $ins($cell) $j]
+                lappend drives $p [expr {$j == $i ? "PWL($pwl)" : [level $cell $c1 $j]}]
+            }
+            instance $cell $k $drives $outs($cell)
+            incr k
         }
     }
     # input capacitance: charge into each input on a 0.1 ns edge, other inputs at state 0
@@ -161,12 +181,12 @@ foreach cell $cells {
         incr k
     }
     # leakage averaged over the last settle/8 of a quiet tail; print step (and largest time step)
-    # settle/200: 20 ps for a 4 ns window
+    # settle/20: 0.2 ns for a 4 ns window (the truncation-error control sets the real steps)
     set tstop [expr {$tstop + $settle($cell) / 4.0}]
     set meas [lmap m $meas {string map [list TLEAK0 [expr {$tstop - $settle($cell) / 8.0}]n TLEAK1 ${tstop}n] $m}]
     append deck ".save [join $saves { }]\n.end\n"
     spit $work/$cell.cir $deck
-    append control "source $cell.cir\ntran [expr {$settle($cell) / 200.0}]n ${tstop}n\n[join $meas \n]\nremcirc\n"
+    append control "source $cell.cir\ntran [expr {$settle($cell) / 20.0}]n ${tstop}n\n[join $meas \n]\nremcirc\n"
 }
 append control ".endc\n.end\n"
 spit $work/char_$corner.spice $control
@@ -271,15 +291,17 @@ foreach cell [lsort $cells] {
             set e1 [expr {$s eq "positive_unate" ? "rise" : "fall"}]
             set vals [dict create]
             foreach pt $point($cell,$o,$pin,$s) {
-                lassign $pt slew load k c1 c2 window
+                lassign $pt slew load k c1 c2 window shared npos
                 foreach edge {rise fall} {
                     dict set vals d$edge,$slew,$load [get d${edge}_$k]
                     dict set vals t$edge,$slew,$load [get t${edge}_$k]
                     # supply energy, minus the load's C V^2 on a rising output and the static power of the
                     # state the edge ends in over the window: what remains is the cell's internal energy
                     set after [expr {($edge eq $e1) ? $c2 : $c1}]
-                    set e [expr {-[get q${edge}_$k] * $vdd + [get leak_$leakk($cell,$after)] * $vdd * $window * 1e-9}]
-                    if {$edge eq "rise"} { set e [expr {$e - $load * 1e-12 * $vdd * $vdd}] }
+                    # one input step moves `shared` outputs; those rising charge their loads
+                    set rising [expr {($edge eq $e1) ? $npos : $shared - $npos}]
+                    set e [expr {(-[get q${edge}_$k] * $vdd + [get leak_$leakk($cell,$after)] * $vdd * $window * 1e-9
+                                  - $rising * $load * 1e-12 * $vdd * $vdd) / $shared}]
                     dict set vals e$edge,$slew,$load [expr {$e * 1e12}]
                 }
             }

@@ -4,6 +4,7 @@
 # generator.  usage: liberty_check.tcl CORNER LIB WORKDIR RESULT_DIR [-pick]
 #   -pick: only print "cell pin related table slew load" of each pick (used by the damage test)
 source [file join [file dirname [info script]] cells.tcl]
+source [file join [file dirname [info script]] liberty_read.tcl]
 lassign $argv corner lib work resdir pick
 if {$corner ni $cq::corners} { puts stderr "error: unknown corner '$corner'"; exit 2 }
 if {![file exists $lib]} { puts stderr "error: $lib missing (make liberty)"; exit 2 }
@@ -12,23 +13,7 @@ proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 set text [slurp $lib]
 
-# (Tcl regexps: the first quantifier decides greediness for the whole expression, so each starts non-greedy)
-# timing groups: cell -> list of {outpin relpin sense table index1 index2 values}
-proc tables {text} {
-    set res {}
-    foreach {- cell body} [regexp -all -inline {cell \((\S+?)\) \{(.*?)\n  \}} $text] {
-        foreach {- pin pbody} [regexp -all -inline {\n    pin \((\S+?)\) \{(.*?)\n    \}} $body] {
-            foreach {- rel sense tbody} [regexp -all -inline {timing \(\) \{\s*?related_pin : "(\S+?)";\s*timing_sense : (\S+?);(.*?)\n      \}} $pbody] {
-                foreach {- tab i1 i2 vals} [regexp -all -inline {(cell_rise|cell_fall) \(cq_5x5\) \{\s*?index_1 \("([^"]*?)"\);\s*index_2 \("([^"]*)"\);\s*values \((.*?)\);} $tbody] {
-                    set rows [lmap r [regexp -all -inline {"[^"]*"} $vals] {split [string map {\" "" " " ""} $r] ,}]
-                    lappend res [list $cell $pin $rel $sense $tab [split [string map {" " ""} $i1] ,] [split [string map {" " ""} $i2] ,] $rows]
-                }
-            }
-        }
-    }
-    return $res
-}
-set all [tables $text]
+set all [lib::tables $text]
 set cells [lsort -unique [lmap t $all {lindex $t 0}]]
 set picks {}
 foreach cell $cells {

@@ -45,10 +45,31 @@ Other targets: `make report` (reports/row_cells.md), `make docs` (build/template
 | tielo | tie low | 3 | full pipeline (DC test) |
 | tap | n-well and substrate tap | 3 | full pipeline (device-free test) |
 | fill_1, fill_4 | fillers | 1, 4 | full pipeline (device-free test) |
+| nand2_1, nor2_1 | static gates for the decoder's binary half | 5, 5 | full pipeline |
+| qcmp_n, qcmp_i, qcmp_p | self-referenced comparators, thresholds 0.55 / 1.65 / 2.75 V | 11, 6, 14 | full pipeline, threshold band test at tt and ss |
+| dcvs_and2, dcvs_xor2, dcvs_dec2to4 | DCVS cells, true and complement outputs | 13, 17, 52 | full pipeline |
 
 Measured numbers beside the kit's 5 V library (sky130_fd_sc_hvl) are in
 [reports/row_cells.md](reports/row_cells.md); the last `make test` summary is written to
 `build/summary.md`.
+
+## Comparators and their noise margin
+
+`make comparators` writes [reports/comparators.md](reports/comparators.md): Vth of both devices at
+the sizes used and all five corners, the paper's first-order numbers beside the simulated
+extracted cells, transfer curves (build/comparators/transfer.png) and the worst-corner margin.
+**Noise margin stated:** each comparator's threshold (where its output crosses its own mid-swing)
+must lie in the middle half of its decision interval, reference ± 0.275 V: qcmp_n 0.55 ± 0.275,
+qcmp_i 1.65 ± 0.275, qcmp_p 2.75 ± 0.275 V. `make test` fails if any threshold is outside at tt or
+ss; ff, sf and fs are reported. qcmp_n and qcmp_p stack **two** diode-connected devices (one, as in
+the paper, cannot reach 0.55 / 2.75 V in this kit); they are slow to resolve a one-level step
+(qcmp_n ~0.1 µs, qcmp_p ~0.9 µs at tt) because the first stage's shifted device works with a
+large body bias — a known limit for the sizing loop to attack.
+
+## Liberty
+
+`make liberty` writes lib/sky130_cq_mv__{tt,ss,ff,sf,fs}.lib (committed), one ngspice session per
+corner; how quaternary pins are described is in [docs/liberty.md](docs/liberty.md).
 
 ## What `make test` checks, and what must fail
 
