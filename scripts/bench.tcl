@@ -96,7 +96,8 @@ if {$kind in {logic quaternary}} {
             lappend meas "meas tran d_${p}_${k}_$dir trig v($pin) val=$mid td=$t0 cross=1 targ v($p) val=[expr {$vdd/2}] td=$t0 cross=1"
         }
     }
-    append deck ".tran 1p $tstop\n"
+    # largest step period/400: a long comparator window must not store a point every ps
+    append deck ".tran [expr {$period / 400}] $tstop 0 [expr {$period / 400}]\n"
 } elseif {$kind eq "tie"} {
     foreach p $outs o [lindex $expected 0] {
         set far [expr {$o eq "1" ? "VGND" : "VPWR"}]

@@ -38,46 +38,27 @@ if {[llength $uses]} {
     }
     if {$x != $W} { lappend bad "subcells end at [expr {$x*$unit}] um, the cell at [expr {$W*$unit}] um" }
 } else {
-
-}
-# devices inside their bands, site/class/symmetry properties.  usage: template_check.tcl CELL RESULT
-source [file join [file dirname [info script]] cells.tcl]
-lassign $argv cell result
-set mag [cq::cell_dir $cell]/[cq::libcell $cell].mag
-lassign [cq::mag_bbox $mag] x0 y0 x1 y1 unit
-set f [open $mag]; set text [read $f]; close $f
-set bad {}
-proc u {um} { return [expr {round($um / $::unit)}] }
-set W [expr {$x1 - $x0}]; set H [u $cq::row_height]
-if {$x0 != 0 || $y0 != 0 || $y1 != $H} { lappend bad "FIXED_BBOX $x0 $y0 $x1 $y1 is not 0 0 W [u $cq::row_height]" }
-if {$W % [u $cq::site_width]} { lappend bad "width [expr {$W*$unit}] um is not a whole number of sites" }
-# rects per layer
-set layer ""; array set rects {}
-foreach line [split $text \n] {
-    if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-    if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { lappend rects($layer) [list $a $b $c $d] }
-}
-proc has {layer r} { expr {[info exists ::rects($layer)] && [lsearch -exact $::rects($layer) $r] >= 0} }
-set hr [u [expr {$cq::rail_width / 2}]]; set hl [u [expr {$cq::li_rail_width / 2}]]
-foreach y [list 0 $H] name {VGND VPWR} {
-    if {![has metal1 [list 0 [expr {$y-$hr}] $W [expr {$y+$hr}]]]} { lappend bad "$name met1 rail not 0..W x [expr {($y-$hr)*$unit}]..[expr {($y+$hr)*$unit}]" }
-    if {![has locali [list 0 [expr {$y-$hl}] $W [expr {$y+$hl}]]]} { lappend bad "$name li1 rail missing" }
-    for {set x [u $cq::li1_offset]} {$x < $W} {incr x [u $cq::site_width]} {
-        set m [u 0.085]
-        if {![has viali [list [expr {$x-$m}] [expr {$y-$m}] [expr {$x+$m}] [expr {$y+$m}]]]} { lappend bad "no mcon at x=[expr {$x*$unit}] on $name"; break }
+    set hr [u [expr {$cq::rail_width / 2}]]; set hl [u [expr {$cq::li_rail_width / 2}]]
+    foreach y [list 0 $H] name {VGND VPWR} {
+        if {![has metal1 [list 0 [expr {$y-$hr}] $W [expr {$y+$hr}]]]} { lappend bad "$name met1 rail not 0..W x [expr {($y-$hr)*$unit}]..[expr {($y+$hr)*$unit}]" }
+        if {![has locali [list 0 [expr {$y-$hl}] $W [expr {$y+$hl}]]]} { lappend bad "$name li1 rail missing" }
+        for {set x [u $cq::li1_offset]} {$x < $W} {incr x [u $cq::site_width]} {
+            set m [u 0.085]
+            if {![has viali [list [expr {$x-$m}] [expr {$y-$m}] [expr {$x+$m}] [expr {$y+$m}]]]} { lappend bad "no mcon at x=[expr {$x*$unit}] on $name"; break }
+        }
     }
-}
-if {![has nwell [list 0 [u $cq::nwell_bottom] $W [u $cq::nwell_top]]]} { lappend bad "nwell is not 0..W x $cq::nwell_bottom..$cq::nwell_top" }
-foreach p {LEFsite LEFsymmetry} v [list $cq::site "X Y"] {
-    if {![regexp "string $p $v\\n" $text]} { lappend bad "property $p is not '$v'" }
-}
-if {![regexp "string MASKHINTS_HVI 0 0 $W $H\\n" $text]} { lappend bad "HVI hint does not cover the cell" }
-if {![regexp "string MASKHINTS_HVNTM 0 0 $W [u $cq::hvntm_top]\\n" $text]} { lappend bad "HVNTM hint is not 0..W x 0..$cq::hvntm_top" }
-set info [cq::cell_info $cell]
-if {[dict get $info kind] ne "tap"} {
-    set s [u $cq::implant_split]
-    if {![regexp "string MASKHINTS_NSDM 0 0 $W $s\\n" $text]} { lappend bad "NSDM hint is not 0..W x 0..$cq::implant_split" }
-    if {![regexp "string MASKHINTS_PSDM 0 $s $W $H\\n" $text]} { lappend bad "PSDM hint is not 0..W x $cq::implant_split..$cq::row_height" }
+    if {![has nwell [list 0 [u $cq::nwell_bottom] $W [u $cq::nwell_top]]]} { lappend bad "nwell is not 0..W x $cq::nwell_bottom..$cq::nwell_top" }
+    foreach p {LEFsite LEFsymmetry} v [list $cq::site "X Y"] {
+        if {![regexp "string $p $v\\n" $text]} { lappend bad "property $p is not '$v'" }
+    }
+    if {![regexp "string MASKHINTS_HVI 0 0 $W $H\\n" $text]} { lappend bad "HVI hint does not cover the cell" }
+    if {![regexp "string MASKHINTS_HVNTM 0 0 $W [u $cq::hvntm_top]\\n" $text]} { lappend bad "HVNTM hint is not 0..W x 0..$cq::hvntm_top" }
+    set info [cq::cell_info $cell]
+    if {[dict get $info kind] ne "tap"} {
+        set s [u $cq::implant_split]
+        if {![regexp "string MASKHINTS_NSDM 0 0 $W $s\\n" $text]} { lappend bad "NSDM hint is not 0..W x 0..$cq::implant_split" }
+        if {![regexp "string MASKHINTS_PSDM 0 $s $W $H\\n" $text]} { lappend bad "PSDM hint is not 0..W x $cq::implant_split..$cq::row_height" }
+    }
 }
 # devices inside their bands and 'diff_edge_margin' off the cell's sides
 foreach {layer lo hi} [list mvndiff $cq::ndiff_bottom $cq::ndiff_top_max mvpdiff $cq::pdiff_bottom_min $cq::pdiff_top] {

@@ -2,4 +2,4 @@
 set kind    quaternary
 set inputs  {A}
 set outputs {Y}
-set settle  400.0  ;# ns: a one-level step resolves in ~100 ns (body effect on the first stage's shifted device; reports/comparators.md)
+set settle  4000.0  ;# ns: a one-level step down to 0 resolves in ~0.1 us at tt, longer at ss (body effect on the shifted first-stage pfet; reports/comparators.md)

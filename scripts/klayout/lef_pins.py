@@ -104,6 +104,7 @@ def main():
         if li is None:
             continue
         it = top.begin_shapes_rec(li)
+        it.max_depth = 0  # the parent's own labels only, not its subcells'
         while not it.at_end():
             s = it.shape()
             if s.is_text():
