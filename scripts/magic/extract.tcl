@@ -18,8 +18,11 @@ set mode [cq::arg CQ_MODE]
 set top [cellname list self]
 if {[llength [cellname list children $top]]} {
     cellname rename $top ${top}_hier
-    flatten -noports $top
+    # only the parent's labels: subcell labels would name the substrate after a subcell and
+    # crash extresist on the parent's VNB port; the flat copy's .ext files go to build/
+    flatten -nolabels -dotoplabels $top
     magic::load $top
+    cellname filepath $top $work
     select top cell
 }
 if {$mode eq "pex"} {

@@ -6,9 +6,9 @@ The kit's numbers (tt_025C_3v30, read from tests/fixtures/sky130_fd_sc_hvl) are 
 
 | cell | width um | area um² | transistors | tpd rise tt/ss ps | tpd fall tt/ss ps | E tt/ss fJ | E - ½CV² tt fJ | kit cell | kit area um² | kit tpd rise/fall ps | kit internal E fJ |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_1 | 1.44 | 5.86 | 2 | 143 / 156 | 117 / 129 | 71.7 / 71.9 | 17.3 | sky130_fd_sc_hvl__inv_1 | 5.8608 | 113 / 118 | 15.9 |
-| inv_4 | 3.84 | 15.63 | 8 | 76 / 82 | 64 / 69 | 104.7 / 103.9 | 50.3 | sky130_fd_sc_hvl__inv_4 | 15.6288 | 67 / 61 | 48.0 |
-| buf_2 | 3.36 | 13.68 | 6 | 189 / 207 | 203 / 223 | 135.7 / 134.4 | 81.3 | sky130_fd_sc_hvl__buf_2 | 13.6752 | 230 / 266 | 81.5 |
+| inv_1 | 1.44 | 5.86 | 2 | 143 / 156 | 117 / 129 | 71.7 / 71.9 | 17.2 | sky130_fd_sc_hvl__inv_1 | 5.8608 | 113 / 118 | 15.9 |
+| inv_4 | 3.84 | 15.63 | 8 | 77 / 82 | 64 / 69 | 104.5 / 103.8 | 50.1 | sky130_fd_sc_hvl__inv_4 | 15.6288 | 67 / 61 | 48.0 |
+| buf_2 | 3.36 | 13.68 | 6 | 189 / 207 | 203 / 223 | 135.7 / 134.5 | 81.3 | sky130_fd_sc_hvl__buf_2 | 13.6752 | 230 / 266 | 81.5 |
 | tiehi | 1.44 | 5.86 | 2 | DC 3.2812 V | - | - | - | sky130_fd_sc_hvl__conb_1 | 9.768 | - | - |
 | tielo | 1.44 | 5.86 | 2 | DC 0.0109 V | - | - | - | sky130_fd_sc_hvl__conb_1 | 9.768 | - | - |
 | tap | 1.44 | 5.86 | 0 | - | - | - | - | - | - | - | - |
