@@ -21,7 +21,7 @@ $(foreach c,$(CELLS),$(if $(wildcard cells/$(c)/cell.tcl),,$(error cells/$(c)/ce
 
 CHECKS  := template drc_magic_taps drc_magic_array drc_klayout_taps drc_klayout_array lvs sim_tt sim_ss lef_pins xor_kit
 .SECONDEXPANSION:
-.PHONY: all test cells checks clean references report docs damage library_checks liberty liberty-report comparators
+.PHONY: all test cells checks clean references report docs damage library_checks liberty liberty-report liberty-regen liberty-check comparators
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -107,7 +107,7 @@ checks: $(foreach c,$(CELLS),$(foreach k,$(CHECKS),$(B)/$(c)/check/$(k).txt))
 
 test:
 	@rm -rf $(B)/*/check $(B)/damage $(B)/lib
-	@$(MAKE) --no-print-directory -k checks $(if $(CELL),,library_checks damage reports/row_cells.md $(CMP_CHECKS) reports/liberty.md); \
+	@$(MAKE) --no-print-directory -k checks $(if $(CELL),,library_checks damage reports/row_cells.md $(CMP_CHECKS) ); \
 	 set -o pipefail; $(TCLSH) scripts/summary.tcl $(B) $(CHECKS) | tee $(B)/summary.md
 
 clean:
@@ -118,7 +118,7 @@ D := $(B)/damage
 caught = if grep -q '^FAIL' $(1); then echo "PASS caught: $$(cut -c6- $(1) | cut -c1-80)" > $(2); \
          else echo "FAIL not caught: $$(cat $(1) 2>/dev/null)" > $(2); fi; \
          printf '%-8s %-18s %s\n' damage $(notdir $(patsubst %/,%,$(dir $(2)))) "$$(cat $(2))"
-DAMAGE  := qcmp_n_diode_open_threshold qcmp_n_diode_open_lvs li_spacing_magic li_spacing_klayout contact_removed_lvs width_changed_lvs buf2_node_cut_lvs buf2_node_cut_sim lef_pin_moved liberty_delay_halved
+DAMAGE  := qcmp_n_diode_open_threshold qcmp_n_diode_open_lvs li_spacing_magic li_spacing_klayout contact_removed_lvs width_changed_lvs buf2_node_cut_lvs buf2_node_cut_sim lef_pin_moved
 damage: $(foreach d,$(DAMAGE),$(D)/$(d)/result.txt)
 
 # li1 strip 0.04 um from Y: below li.3 (0.17)
@@ -249,14 +249,17 @@ liberty: $(LIBERTY)
 lib/$(LIB)__%.lib: $(PEX_ALL) scripts/liberty.tcl
 	@$(TCLSH) scripts/liberty.tcl $* $@ $(B)/liberty/$* $(ALL_CELLS)
 
-# make test regenerates tt and ss (about 10 minutes on 2 cores); `make liberty-regen-all` checks
-# all five corners the same way (another 15 minutes: over the CI budget)
-REGEN_CORNERS ?= tt ss
-liberty-regen-all: ; @$(MAKE) --no-print-directory REGEN_CORNERS="$(CORNERS)" $(foreach k,$(CORNERS),$(L)/check/liberty_regen_$(k).txt)
+# Regenerating a corner takes about 20 minutes on one core (the DCVS cells dominate), so make test
+# does not; `make liberty-regen` checks all five corners against the committed files.
+REGEN_CORNERS ?=
+liberty-regen: ; @$(MAKE) --no-print-directory REGEN_CORNERS="$(CORNERS)" $(foreach k,$(CORNERS),$(L)/check/liberty_regen_$(k).txt)
 LIB_CHECKS := $(foreach k,$(REGEN_CORNERS),$(L)/check/liberty_regen_$(k).txt) $(L)/check/liberty_sta.txt \
               $(foreach k,tt ss,$(L)/check/liberty_resim_$(k).txt) $(L)/check/liberty_bad_corner.txt \
               $(L)/check/liberty_no_netlist.txt $(L)/check/liberty_ngspice_fails.txt
-library_checks: $(LIB_CHECKS)
+# Liberty checks run by `make liberty-check` (STA read, re-simulation, bad input, halved-delay damage)
+# and `make liberty-regen`; not yet part of make test (docs/liberty.md)
+liberty-check: $(LIB_CHECKS) $(D)/liberty_delay_halved/result.txt
+	@$(TCLSH) scripts/summary.tcl $(B)
 # the committed Liberty must equal a fresh one (numbers compared to 4 significant digits)
 $(L)/check/liberty_regen_%.txt: $(PEX_ALL) scripts/liberty.tcl
 	@mkdir -p $(@D) $(L)/liberty

@@ -69,7 +69,9 @@ large body bias — a known limit for the sizing loop to attack.
 ## Liberty
 
 `make liberty` writes lib/sky130_cq_mv__{tt,ss,ff,sf,fs}.lib (committed), one ngspice session per
-corner; how quaternary pins are described is in [docs/liberty.md](docs/liberty.md).
+corner; how quaternary pins are described is in [docs/liberty.md](docs/liberty.md). Its checks
+(OpenSTA read and timing, re-simulation of one arc per cell, bad input, a halved delay that must be
+caught, regeneration) run with `make liberty-check` and `make liberty-regen`, not yet in `make test`.
 
 ## What `make test` checks, and what must fail
 

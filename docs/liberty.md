@@ -37,11 +37,15 @@ as if A were binary; what it cannot know:
 - per-pin input thresholds at 1/6, 3/6, 5/6 VDD: the library-wide 50 % threshold applies to the
   table values as measured above, not to a real 0–3.3 V ramp.
 
-## Checks (`make test`)
+## Checks (`make liberty-check`, `make liberty-regen`)
+
+Not yet part of `make test`: the committed tables must first be regenerated for the current
+cells (about 20 minutes a corner on one core).
+
 
 - the committed Liberty equals a fresh generation, numbers compared at 4 significant digits
-  (`scripts/same_liberty.tcl`; the generator itself is deterministic): tt and ss in `make test`
-  (about 10 minutes on 2 cores), all five with `make liberty-regen-all`;
+  (`scripts/same_liberty.tcl`; the generator itself is deterministic), by `make liberty-regen`:
+  a corner takes about 20 minutes on one core, so `make test` does not run it (open point);
 - OpenSTA reads every corner with no warning and times `tests/cases/sta_rowcells.v`;
 - one arc of each cell, picked by `scripts/liberty_check.tcl` from the cell name (not by the
   generator), re-simulated with a fresh deck at the table's own grid point: within 10 %;
