@@ -239,7 +239,7 @@ if {$plotted} {
 proc mean {l} { expr {[tcl::mathop::+ {*}$l] / double([llength $l])} }
 set dx {}; set dy {}; set dt {}
 foreach corner $corners {
-    set vn $vth($corner,{n 0.42 0.5}); set vp $vth($corner,{p 0.42 0.5})
+    set vn $vth($corner,[list n 0.42 0.5]); set vp $vth($corner,[list p 0.42 0.5])
     lappend dx [expr {$vshift($corner,qcmp_n) - ($vdd - 2*$vn)}]
     lappend dy [expr {$vshift($corner,qcmp_p) - 2*$vp}]
     lappend dt [expr {$th($corner,qcmp_n) - ($vdd - 2*$vn)/2}] [expr {$th($corner,qcmp_p) - ($vdd + 2*$vp)/2}]
@@ -249,7 +249,7 @@ append r [format "- v_x (qcmp_n) is on average %+.2f V from VDD - 2 Vthn, v_y (q
 append r [format "- Thresholds: first order (k_n = k_p, v_i = v_x / 2 and its mirror) is off by %.2f V on average (worst %.2f V). k_n = k_p does not hold: the sizes are deliberately ratioed, and near the switching point the device working from the shifted rail is in weak or moderate inversion where the square law does not apply; qcmp_n's pfet also has its body at VDD while its source is at v_x (body effect). The simulated, extracted cells are what the band test uses.\n" [mean [lmap v $dt {expr {abs($v)}}]] [tcl::mathfunc::max {*}[lmap v $dt {expr {abs($v)}}]]]
 append r "- The paper's one-diode form (v_x = VDD - Vth, v_i = (VDD - Vth)/2, mirror (VDD + Vth)/2) at these Vth, for reference:\n\n| corner | VDD - Vthn (V) | (VDD - Vthn)/2 (V) | Vthp (V) | (VDD + Vthp)/2 (V) |\n|---|---|---|---|---|\n"
 foreach corner $corners {
-    set vn $vth($corner,{n 0.42 0.5}); set vp $vth($corner,{p 0.42 0.5})
+    set vn $vth($corner,[list n 0.42 0.5]); set vp $vth($corner,[list p 0.42 0.5])
     append r [format "| %s | %.3f | %.3f | %.3f | %.3f |\n" $corner [expr {$vdd - $vn}] [expr {($vdd - $vn)/2}] $vp [expr {($vdd + $vp)/2}]]
 }
 append r "\n  With one diode the reference points land far from 0.55 and 2.75 V; that is why the cells stack two diodes.\n"
