@@ -31,28 +31,18 @@ $(DEC_D)/$(LIB)__dcvs_dec2to4.mag: $(call src,dcvs_dec2to4).mag
 	@sed -E -e 's/^(rlabel locali .* )A1(_N)?$$/\1@@\2/' -e 's/^(rlabel locali .* )A0(_N)?$$/\1A1\2/' \
 	        -e 's/^(rlabel locali .* )@@(_N)?$$/\1A0\2/' $< > $@
 	@test "$$(diff $< $@ | grep -c '^>')" = 4 || { echo "error: $@: expected 4 pin labels swapped in $<"; rm -f $@; exit 1; }
-$(DEC_D)/lvs/dcvs_dec2to4.spice: $(DEC_D)/$(LIB)__dcvs_dec2to4.mag
-	@CQ_MAG=$(abspath $<) CQ_MODE=lvs CQ_OUT=$(abspath $@) $(MAGIC) scripts/magic/extract.tcl > $(DEC_D)/lvs.log 2>&1
-$(DEC_D)/pex/dcvs_dec2to4.spice: $(DEC_D)/$(LIB)__dcvs_dec2to4.mag
-	@CQ_MAG=$(abspath $<) CQ_MODE=pex CQ_OUT=$(abspath $@) $(MAGIC) scripts/magic/extract.tcl > $(DEC_D)/pex.log 2>&1
+$(foreach m,lvs pex,$(eval $(call damage_extract,$(DEC_D),dcvs_dec2to4,$(m))))
 $(D)/dec2to4_inputs_swapped_lvs/result.txt: $(DEC_D)/lvs/dcvs_dec2to4.spice $(call src,dcvs_dec2to4).cdl scripts/lvs.tcl
 	@mkdir -p $(@D)
 	@$(TCLSH) scripts/lvs.tcl $< $(word 2,$^) $(LIB)__dcvs_dec2to4 $(@D)/lvs.report $(@D)/check.txt > /dev/null 2>&1
 	@$(call caught,$(@D)/check.txt,$@)
-$(D)/dec2to4_inputs_swapped_sim/result.txt: $(DEC_D)/pex/dcvs_dec2to4.spice scripts/bench.tcl
-	@mkdir -p $(@D)
-	@$(TCLSH) scripts/bench.tcl dcvs_dec2to4 tt $< $(@D)/sim $(@D)/check.txt > /dev/null 2>&1
-	@$(call caught,$(@D)/check.txt,$@)
+$(eval $(call damage_bench,dec2to4_inputs_swapped_sim,dcvs_dec2to4,$(DEC_D)/pex/dcvs_dec2to4.spice))
 
 # planted fault 2 (for the one-hot check): a dcvs_dec2to4 copy whose Y1 output inverter has lost its
 # nfet drain contacts: nothing pulls Y1 down, so once high it stays high beside the next output
 DEC_D2 := $(D)/dec2to4_y1_stuck
-$(DEC_D2)/$(LIB)__dcvs_dec2to4.mag: $(call src,dcvs_dec2to4).mag
-	@mkdir -p $(@D)
-	@$(TCLSH) scripts/damage.tcl $< $(@D)/step1.mag remove mvndc 1294 67 1328 101
-	@$(TCLSH) scripts/damage.tcl $(@D)/step1.mag $@ remove mvndc 1294 147 1328 181
-$(DEC_D2)/pex/dcvs_dec2to4.spice: $(DEC_D2)/$(LIB)__dcvs_dec2to4.mag
-	@CQ_MAG=$(abspath $<) CQ_MODE=pex CQ_OUT=$(abspath $@) $(MAGIC) scripts/magic/extract.tcl > $(DEC_D2)/pex.log 2>&1
+$(eval $(call damage_two_edits,$(DEC_D2),dcvs_dec2to4,remove mvndc 1294 67 1328 101,remove mvndc 1294 147 1328 181))
+$(eval $(call damage_extract,$(DEC_D2),dcvs_dec2to4,pex))
 $(D)/dec2to4_y1_stuck_onehot/result.txt: $(DEC_D2)/pex/dcvs_dec2to4.spice scripts/bench.tcl scripts/decoder_onehot.tcl
 	@mkdir -p $(@D)
 	@$(TCLSH) scripts/bench.tcl dcvs_dec2to4 tt $< $(@D)/sim $(@D)/sim.txt > /dev/null 2>&1; \
@@ -75,12 +65,12 @@ DEC_RUNS := $(foreach c,$(DECODERS),$(foreach k,$(DEC_CORNERS),$(B)/decoder/$(c)
 DEC_FIGHT := $(foreach k,$(DEC_CORNERS),$(B)/decoder/fight_$(k)/metrics.tcl)
 decoder: reports/decoder.md
 define dec_run
-$(B)/decoder/$(1)_$(2)/metrics.tcl: $(B)/$(1)/cell.pex.spice cells/$(1)/cell.tcl scripts/decoder_sim.tcl scripts/decoder_common.tcl
+$(B)/decoder/$(1)_$(2)/metrics.tcl: $(B)/$(1)/cell.pex.spice cells/$(1)/cell.tcl scripts/decoder_sim.tcl scripts/cells.tcl
 	@$$(TCLSH) scripts/decoder_sim.tcl $(1) $(2) $$< $$(@D) > $$(@D).log 2>&1 || { echo "decoder  $(1) $(2): failed, see $$(@D).log"; exit 1; }
 	@echo "decoder  $$$$(tail -1 $$(@D).log)"
 endef
 $(foreach c,$(DECODERS),$(foreach k,$(DEC_CORNERS),$(eval $(call dec_run,$(c),$(k)))))
-$(B)/decoder/fight_%/metrics.tcl: $(foreach c,dcvs_and2 dcvs_xor2 dcvs_dec2to4,$(B)/$(c)/cell.pex.spice) scripts/decoder_fight.tcl scripts/decoder_common.tcl
+$(B)/decoder/fight_%/metrics.tcl: $(foreach c,dcvs_and2 dcvs_xor2 dcvs_dec2to4,$(B)/$(c)/cell.pex.spice) scripts/decoder_fight.tcl scripts/cells.tcl
 	@$(TCLSH) scripts/decoder_fight.tcl $* $(@D) > $(@D).log 2>&1 || { echo "decoder  fight $*: failed, see $(@D).log"; exit 1; }
 	@echo "decoder  fight $*"
 DEC_HALVES := inv_1 nand2_1 nor2_1 dcvs_and2 dcvs_xor2 dcvs_dec2to4

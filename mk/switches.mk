@@ -14,20 +14,13 @@ $(foreach c,$(SWITCHES),$(B)/$(c)/check/sim_tt.txt $(B)/$(c)/check/sim_ss.txt): 
 # S by a poly bridge, so the pfet is off whenever the gate is on: 3.3 V no longer passes fully.
 # The swing test (tt) and the switch bench (tt) must both fail on it.
 SW_D := $(D)/tgsw_pgate_cut
-$(SW_D)/$(LIB)__tgsw.mag: $(call src,tgsw).mag
-	@mkdir -p $(@D)
-	@$(TCLSH) scripts/damage.tcl $< $(@D)/step1.mag remove polycont 127 403 161 437
-	@$(TCLSH) scripts/damage.tcl $(@D)/step1.mag $@ add poly 94 292 194 387
-$(SW_D)/pex/tgsw.spice: $(SW_D)/$(LIB)__tgsw.mag
-	@CQ_MAG=$(abspath $<) CQ_MODE=pex CQ_OUT=$(abspath $@) $(MAGIC) scripts/magic/extract.tcl > $(SW_D)/pex.log 2>&1
+$(eval $(call damage_two_edits,$(SW_D),tgsw,remove polycont 127 403 161 437,add poly 94 292 194 387))
+$(eval $(call damage_extract,$(SW_D),tgsw,pex))
 $(D)/tgsw_pgate_cut_swing/result.txt: $(SW_D)/pex/tgsw.spice $(SW_DEPS)
 	@mkdir -p $(@D)
 	@$(TCLSH) scripts/switches.tcl -corners tt -pex tgsw=$< -work $(@D)/work -checks '$(@D)/%1$$s_%2$$s.txt' > $(@D)/log 2>&1; \
 	 $(TCLSH) scripts/collect.tcl $(@D)/check.txt $(@D)/tgsw_tt.txt
 	@$(call caught,$(@D)/check.txt,$@)
-$(D)/tgsw_pgate_cut_sim/result.txt: $(SW_D)/pex/tgsw.spice scripts/bench.tcl scripts/switches_bench.tcl
-	@mkdir -p $(@D)
-	@$(TCLSH) scripts/bench.tcl tgsw tt $< $(@D)/sim $(@D)/check.txt > /dev/null 2>&1
-	@$(call caught,$(@D)/check.txt,$@)
+$(eval $(call damage_bench,tgsw_pgate_cut_sim,tgsw,$(SW_D)/pex/tgsw.spice,scripts/switches_bench.tcl))
 
 TEST_EXTRA += $(SW_CHECKS) $(D)/tgsw_pgate_cut_swing/result.txt $(D)/tgsw_pgate_cut_sim/result.txt

@@ -59,9 +59,7 @@ proc level {code k} {
 if {[catch {cq::run_model $cell $ins $comps $radix $vectors $work} expected]} { finish FAIL $expected }
 
 # ---- ngspice deck --------------------------------------------------------------------------------
-set deck "* $sub at $corner, extracted with parasitics\n"
-append deck ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner\n"
-append deck ".include [file normalize $pex]\n.temp $cq::temperature\n.option noinit\n"
+set deck [cq::deck_head "$sub at $corner, extracted with parasitics" $corner $pex]
 append deck "VPWR VPWR 0 $vdd\nVGND VGND 0 0\n"
 set nodes [lmap p $ports {
     switch -- $p { VPB {string cat VPWR} VNB {string cat VGND} default {set p} }
@@ -83,11 +81,9 @@ if {$kind in {logic quaternary}} {
     }
     foreach p $outs { append deck "C$p $p 0 [expr {$load}]\n" }
     for {set k 0} {$k < [llength $vectors]} {incr k} {
-        set tend [expr {($k + 1) * $period - 10e-12}]
-        foreach p $outs { lappend meas "meas tran v_${p}_$k find v($p) at=$tend" }
+        lappend meas {*}[cq::window_meas $outs $k $period]
         if {$k == 0} continue
         set t0 [expr {$k * $period}]
-        lappend meas "meas tran q_$k integ i(VPWR) from=$t0 to=[expr {$t0 + $period}]"
         # the input that moves at step k, and the middle of its step
         set prev [lindex $vectors [expr {$k-1}]]; set cur [lindex $vectors $k]
         for {set i 0} {$i < $n} {incr i} { if {[cq::digit $prev $i $n $radix] != [cq::digit $cur $i $n $radix]} break }
@@ -113,16 +109,7 @@ if {$kind in {logic quaternary}} {
     append deck ".op\n"
 }
 append deck ".control\nset filetype=ascii\nrun\n[join $meas \n]\n.endc\n.end\n"
-spit $work/bench.spice $deck
-file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $work/.spiceinit
-set cwd [pwd]; cd $work
-catch {exec ngspice -b bench.spice 2>@1} log
-cd $cwd
-spit $work/ngspice.log $log
-set m [dict create]
-foreach line [split $log \n] {
-    if {[regexp {^\s*(\S+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} { dict set m [string tolower $k] $v }
-}
+set m [cq::measures [cq::ngspice $work bench $deck]]
 
 # ---- compare -----------------------------------------------------------------------------------
 set bad {}

@@ -102,3 +102,44 @@ proc cq::subckt_ports {file sub} {
     if {![regexp -line "^\\.subckt $sub (.*)$" $text -> ports]} { return "" }
     return [string trim $ports]
 }
+
+# ---- ngspice ------------------------------------------------------------------------------------
+# First lines of a deck on an extracted netlist: title, the kit's models at the corner, the netlist.
+proc cq::deck_head {title corner pex} {
+    return "* $title\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner\n.include [file normalize $pex]\n.temp $cq::temperature\n.option noinit\n"
+}
+# the kit's spinit as DIR/.spiceinit (ngspice reads it from the folder it runs in)
+proc cq::spiceinit {dir} {
+    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $dir/.spiceinit
+}
+# transient measures of input step K (window K*T .. (K+1)*T): each output settled 10 ps before the
+# window's end (v_<out>_K) and, from the second window on, the VPWR charge over it (q_K)
+proc cq::window_meas {outs k T} {
+    set tend [expr {($k + 1) * $T - 10e-12}]
+    set meas [lmap p $outs { string cat "meas tran v_${p}_$k find v($p) at=$tend" }]
+    if {$k > 0} {
+        set t0 [expr {$k * $T}]
+        lappend meas "meas tran q_$k integ i(VPWR) from=$t0 to=[expr {$t0 + $T}]"
+    }
+    return $meas
+}
+# Write DECK as WORK/NAME.spice, run `ngspice -b` on it in WORK, keep its output as WORK/ngspice.log;
+# returns that output.
+proc cq::ngspice {work name deck} {
+    file mkdir $work
+    set f [open $work/$name.spice w]; puts -nonewline $f $deck; close $f
+    cq::spiceinit $work
+    set cwd [pwd]; cd $work
+    catch {exec ngspice -b $name.spice 2>@1} log
+    cd $cwd
+    set f [open $work/ngspice.log w]; puts -nonewline $f $log; close $f
+    return $log
+}
+# every "name = value" line of an ngspice output: dict name (lower case) -> value
+proc cq::measures {log} {
+    set m [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} { dict set m [string tolower $k] $v }
+    }
+    return $m
+}

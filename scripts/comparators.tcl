@@ -84,11 +84,7 @@ foreach corner [dict get $opts -corners] {
     }
     append d ".control\nset wr_singlescale\nset wr_vecnames\ndc VA 0 $vdd 0.002\nwrdata $dir/transfer.dat [join $vecs { }]\n"
     append d "dc VG 0 $vdd 0.001\nwrdata $dir/vth.dat [join $ivecs { }]\n.endc\n.end\n"
-    spit $dir/dc.spice $d
-    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $dir/.spiceinit
-    set cwd [pwd]; cd $dir
-    catch {exec ngspice -b dc.spice > ngspice.log 2>@1}
-    cd $cwd
+    cq::ngspice $dir dc $d
     foreach f {transfer vth} {
         if {![file exists $dir/$f.dat]} { puts stderr "error: ngspice wrote no $f.dat at $corner (see $dir/ngspice.log)"; exit 1 }
         set lines [split [string trim [slurp $dir/$f.dat]] \n]

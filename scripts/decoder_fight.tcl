@@ -8,7 +8,7 @@
 #  (2) the cell's extracted netlist through the PEX-versus-Verilog bench (scripts/bench.tcl) at the
 #      corner: every vector flips the latch to the model's value.
 # usage: decoder_fight.tcl CORNER WORKDIR          (writes WORKDIR/metrics.tcl)
-source [file join [file dirname [info script]] decoder_common.tcl]
+source [file join [file dirname [info script]] cells.tcl]
 lassign $argv corner work
 if {$corner ni $cq::corners} { puts stderr "error: unknown corner '$corner' (known: $cq::corners)"; exit 2 }
 file mkdir $work
@@ -21,6 +21,20 @@ proc devs {cdl} {
         lappend out [list $type $d $g $s $w $l]
     }
     return $out
+}
+# a fight NAME: a pfet (W L) from VPWR on node NAME_n, gate at 0 V, against the series nfet chain
+# {{w l} ...} from NAME_n to ground, gates at VPWR; returns the deck lines
+proc fight {name wp lp chain} {
+    set prev ${name}_n
+    set d "X${name}_p $prev 0 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=$wp l=$lp\n"
+    set k 0
+    foreach wl $chain {
+        lassign $wl w l
+        set next [expr {$k == [llength $chain] - 1 ? 0 : "${name}_s$k"}]
+        append d "X${name}_n$k $prev VPWR $next 0 sky130_fd_pr__nfet_g5v0d10v5 w=$w l=$l\n"
+        set prev $next; incr k
+    }
+    return $d
 }
 set deck "* DCVS fights at $corner\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner\n.temp $cq::temperature\n"
 append deck "VPWR VPWR 0 $vdd\n"
@@ -60,30 +74,14 @@ foreach c $cells {
     if {![llength $worst]} { puts stderr "error: $cdl: no nfet path from a latch node to VGND"; exit 1 }
     dict set sizes $c [list pfet [list $wp $lp] chain $worst]
     # the fight: chain on, pfet on
-    set prev ${c}_n
-    append deck "X${c}_p $prev 0 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=$wp l=$lp\n"
-    set k 0
-    foreach wl $worst {
-        lassign $wl w l
-        set next [expr {$k == [llength $worst] - 1 ? 0 : "${c}_s$k"}]
-        append deck "X${c}_n$k $prev VPWR $next 0 sky130_fd_pr__nfet_g5v0d10v5 w=$w l=$l\n"
-        set prev $next; incr k
-    }
+    append deck [fight $c $wp $lp $worst]
     lappend meas "print v(${c}_n)"
 }
 # margin: the same worst path against pfets 2, 4, 8 and 16 times wider (dcvs_and2's sizes)
 lassign [dict get $sizes dcvs_and2 pfet] wp lp
 set chain [dict get $sizes dcvs_and2 chain]
 foreach x {2 4 8 16} {
-    set prev wide${x}_n
-    append deck "Xwide${x}_p $prev 0 VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=[expr {$wp * $x}] l=$lp\n"
-    set k 0
-    foreach wl $chain {
-        lassign $wl w l
-        set next [expr {$k == [llength $chain] - 1 ? 0 : "wide${x}_s$k"}]
-        append deck "Xwide${x}_n$k $prev VPWR $next 0 sky130_fd_pr__nfet_g5v0d10v5 w=$w l=$l\n"
-        set prev $next; incr k
-    }
+    append deck [fight wide$x [expr {$wp * $x}] $lp $chain]
     lappend meas "print v(wide${x}_n)"
 }
 # |Vtp| of the cross-coupled pfet size (constant current 100 nA W/L at |Vds| = 0.1 V): gate swept
@@ -91,7 +89,7 @@ lassign [dict get $sizes dcvs_and2 pfet] wp lp
 append deck "XVT vtd vtg VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=$wp l=$lp\nVD vtd 0 [expr {$vdd - 0.1}]\nVG vtg 0 $vdd\n"
 append deck ".control\nset filetype=ascii\nop\n[join $meas \n]\n"
 append deck "dc VG $vdd 0 -0.002\nmeas dc vg_at find v(vtg) when i(VD)=[expr {100e-9 * $wp / $lp}] cross=1\n.endc\n.end\n"
-set m [dec::ngspice $work fight $deck]
+set m [cq::measures [cq::ngspice $work fight $deck]]
 if {![dict exists $m vg_at]} { puts stderr "error: no Vtp measured (see $work/ngspice.log)"; exit 1 }
 set vtp [expr {$vdd - [dict get $m vg_at]}]
 set res [dict create corner $corner vtp $vtp]

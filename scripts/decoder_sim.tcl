@@ -8,7 +8,7 @@
 #            still settling at the end of a window: the comparators' diode nodes have slow tails)
 #   decode : settled outputs one-hot and equal to (Q == k) within 10 % of the rails
 # usage: decoder_sim.tcl CELL CORNER PEX_SPICE WORKDIR        (writes WORKDIR/metrics.tcl)
-source [file join [file dirname [info script]] decoder_common.tcl]
+source [file join [file dirname [info script]] cells.tcl]
 lassign $argv cell corner pex work
 if {$corner ni $cq::corners} { puts stderr "error: unknown corner '$corner' (known: $cq::corners)"; exit 2 }
 if {![file exists $pex]} { puts stderr "error: $pex missing: make build/$cell/cell.pex.spice"; exit 2 }
@@ -39,19 +39,15 @@ for {set j 1} {$j < [llength $seq]} {incr j} {
     set t0 [expr {$j * $T}]
     append pwl " $t0 [lv [lindex $seq [expr {$j-1}]]] [expr {$t0 + $ramp}] [lv [lindex $seq $j]]"
 }
-set deck "* $sub at $corner: all 16 level transitions\n"
-append deck ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner\n"
-append deck ".include [file normalize $pex]\n.temp $cq::temperature\n.option noinit\n"
+set deck [cq::deck_head "$sub at $corner: all 16 level transitions" $corner $pex]
 append deck "VPWR VPWR 0 $vdd\nVGND VGND 0 0\nV$in $in 0 PWL($pwl)\n"
 append deck "XDUT [join $nodes { }] $sub\n"
 foreach p $outs { append deck "C$p $p 0 10f\n" }
 set meas {}
 for {set j 0} {$j < [llength $seq]} {incr j} {
-    set tend [expr {($j + 1) * $T - 10e-12}]
-    foreach p $outs { lappend meas "meas tran v_${p}_$j find v($p) at=$tend" }
+    lappend meas {*}[cq::window_meas $outs $j $T]
     if {$j == 0} continue
     set t0 [expr {$j * $T}]
-    lappend meas "meas tran q_$j integ i(VPWR) from=$t0 to=[expr {$t0 + $T}]"
     set a [lindex $seq [expr {$j-1}]]; set b [lindex $seq $j]
     foreach p $outs {
         if {[expect $p $a] == [expect $p $b]} continue
@@ -62,7 +58,7 @@ append deck ".tran [expr {$T / 400}] [expr {$T * [llength $seq]}] 0 [expr {$T / 
 set dcmeas [lmap l {0 1 2 3} { string cat "meas dc s_$l find i(VPWR) at=[lv $l]" }]
 append deck ".control\nset filetype=ascii\nrun\n[join $meas \n]\ndc V$in 0 $vdd [lv 1]\n[join $dcmeas \n]\n.endc\n.end\n"
 set t_start [clock seconds]
-set m [dec::ngspice $work deck $deck]
+set m [cq::measures [cq::ngspice $work deck $deck]]
 # ---- evaluate --------------------------------------------------------------------------------
 set wrong {}; set missing {}; set worst 0; set worst_at ""; set energies {}
 for {set j 0} {$j < [llength $seq]} {incr j} {

@@ -107,9 +107,7 @@ set sub [cq::libcell $cell]
 set ports [cq::subckt_ports $pex $sub]
 if {$ports eq ""} { finish FAIL "no .subckt $sub in $pex" }
 set ndev [regexp -all -line {^X\S*\s.*sky130_fd_pr__[np]fet} [slurp $pex]]
-set deck "* $sub at $corner: all 16 (QA, QB) pairs under [llength $cfgs] configurations\n"
-append deck ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner\n"
-append deck ".include [file normalize $pex]\n.temp $cq::temperature\n.option noinit\n"
+set deck [cq::deck_head "$sub at $corner: all 16 (QA, QB) pairs under [llength $cfgs] configurations" $corner $pex]
 foreach inp {QA QB} k {0 1} {
     set lv [lmap p $pairs {expr {($k == 0 ? $p / 4 : $p % 4) * $vdd / 3}}]
     set pwl "0 [lindex $lv 0]"
@@ -149,12 +147,7 @@ if {[file exists $work/w.txt] && [file exists $work/bench.spice] && [slurp $work
     puts "reusing $work/w.txt (deck unchanged)"
 } else {
     file delete $work/w.txt
-    spit $work/bench.spice $deck
-    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $work/.spiceinit
-    set cwd [pwd]; cd $work
-    catch {exec ngspice -b bench.spice 2>@1} log
-    cd $cwd
-    spit $work/ngspice.log $log
+    cq::ngspice $work bench $deck
 }
 if {![file exists $work/w.txt]} { finish FAIL "ngspice wrote no waveforms ($work/ngspice.log)" }
 set simsec [expr {([clock milliseconds] - $t0) / 1000.0}]

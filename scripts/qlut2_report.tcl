@@ -28,8 +28,7 @@ set ramp [expr {72e-12 / 0.6}]
 proc energy_run {corner period loads work} {
     global pex ports sub table seq vdd ramp cq_root
     file mkdir $work
-    set deck "* qlut2 energy at $corner, step $period s\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner\n"
-    append deck ".include [file normalize $pex]\n.temp $cq::temperature\n.option noinit\n"
+    set deck [cq::deck_head "qlut2 energy at $corner, step $period s" $corner $pex]
     set n 0; array unset srcs
     foreach load $loads {
         foreach inp {QA QB} k {0 1} {
@@ -67,10 +66,7 @@ proc energy_run {corner period loads work} {
     if {!([file exists $work/e.txt] && [file exists $work/energy.spice] && [slurp $work/energy.spice] eq $deck
           && [file mtime $work/e.txt] >= [file mtime $pex])} {
         file delete $work/e.txt
-        spit $work/energy.spice $deck
-        file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $work/.spiceinit
-        set cwd [pwd]; cd $work; catch {exec ngspice -b energy.spice 2>@1} log; cd $cwd
-        spit $work/ngspice.log $log
+        cq::ngspice $work energy $deck
     }
     if {![file exists $work/e.txt]} { puts stderr "error: ngspice failed: $work/ngspice.log"; exit 1 }
     # per instance: energy per step (steps 1..), settled W at each step's end against the table

@@ -34,7 +34,7 @@ proc sz::bench {cell pex corner dir} {
     append d "meas tran tfall trig v(a) val=$ref fall=1 targ v(y) val=$half fall=1\n.endc\n.end\n"
     file mkdir $dir
     sz::spit $dir/bench.spice $d
-    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $dir/.spiceinit
+    cq::spiceinit $dir
 }
 # dict corner -> {th trise tfall} (values "" when ngspice measured nothing)
 proc sz::simulate {cell pex corners work} {

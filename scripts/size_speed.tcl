@@ -24,12 +24,8 @@ proc val {c} { expr {$c eq "0" ? 0 : [string trimright $c f] * 1e-15} }
 set d "* gate capacitance\n.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
 append d "VG g 0 PWL(0 0 1u 3.3)\nXC 0 g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5\n"
 append d ".control\ntran 1n 1u\nmeas tran ig find i(VG) at=0.606u\n.endc\n.end\n"
-file mkdir $work/cox
-sz::spit $work/cox/cox.spice $d
-file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $work/cox/.spiceinit
-catch {exec sh -c "cd $work/cox && ngspice -b cox.spice > ngspice.log 2>&1"}
 set cox ""
-if {[regexp -line {^ig\s+=\s+(\S+)} [sz::slurp $work/cox/ngspice.log] -> ig]} {
+if {[regexp -line {^ig\s+=\s+(\S+)} [cq::ngspice $work/cox cox $d] -> ig]} {
     set cox [expr {abs($ig) / (3.3 / 1e-6) / 25.0 * 1e15}]   ;# fF per um2
 }
 

@@ -61,7 +61,7 @@ foreach corner [dict get $opts -corners] {
         }
     }
     append deck ".control\nset filetype=ascii\nop\n[join $prints \n]\n.endc\n.end\n"
-    dict for {key val} [sw::ngspice $work/$corner switches $deck] {
+    dict for {key val} [cq::measures [cq::ngspice $work/$corner switches $deck]] {
         if {[regexp {^(v|i)\(\S+_(nsw|tgsw)_(\d)\)$} $key -> kind cell k]} { set data($corner,$cell,$k,$kind) $val }
     }
     puts "switches $corner measured"

@@ -36,9 +36,7 @@ foreach z $expected {
 }
 
 # ---- ngspice deck -------------------------------------------------------------------------------
-set deck "* $sub at $corner, extracted with parasitics: switch bench\n"
-append deck ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $corner\n"
-append deck ".include [file normalize $pex]\n.temp $cq::temperature\n.option noinit\n"
+set deck [cq::deck_head "$sub at $corner, extracted with parasitics: switch bench" $corner $pex]
 append deck "VPWR VPWR 0 $vdd\nVGND VGND 0 0\n"
 set nodes [lmap p $ports { switch -- $p { VPB {string cat VPWR} VNB {string cat VGND} default {set p} } }]
 append deck "XDUT [join $nodes { }] $sub\n"
@@ -68,7 +66,7 @@ for {set k 0} {$k < [llength $vectors]} {incr k} {
 }
 append deck ".tran [expr {$period / 400}] [expr {$period * [llength $vectors]}] 0 [expr {$period / 400}]\n"
 append deck ".control\nset filetype=ascii\nrun\n[join $meas \n]\n.endc\n.end\n"
-set m [sw::ngspice $work bench $deck]
+set m [cq::measures [cq::ngspice $work bench $deck]]
 
 # ---- compare ------------------------------------------------------------------------------------
 set bad {}; set worst 0; set delays {}; set levels {}

@@ -33,19 +33,3 @@ proc sw::stated {info corner k} {
     if {[dict exists $sw $corner]} { return [lindex [dict get $sw $corner] $k] }
     return [expr {$k * $cq::vdd / 3.0}]
 }
-# write DECK as DIR/NAME.spice, run ngspice on it in DIR, keep its log; returns {name value} of every
-# "name = value" line it printed (names in lower case)
-proc sw::ngspice {dir name deck} {
-    file mkdir $dir
-    set h [open $dir/$name.spice w]; puts -nonewline $h $deck; close $h
-    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $dir/.spiceinit
-    set cwd [pwd]; cd $dir
-    catch {exec ngspice -b $name.spice 2>@1} log
-    cd $cwd
-    set h [open $dir/ngspice.log w]; puts -nonewline $h $log; close $h
-    set m [dict create]
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(\S+)\s*=\s*([-+0-9.eE]+)} $line -> k v]} { dict set m [string tolower $k] $v }
-    }
-    return $m
-}
