@@ -7,9 +7,14 @@ CORNERS := $(shell echo 'source tech/template.tcl; puts $$cq::corners' | $(TCLSH
 LIBERTY := $(foreach k,$(CORNERS),lib/$(LIB)__$(k).lib)
 PEX_ALL := $(foreach c,$(ALL_CELLS),$(B)/$(c)/cell.pex.spice)
 LIB_DIR := $(L)/liberty
+# what a regeneration reads besides the netlists (a changed extracted netlist re-runs every check
+# that compares with it; make liberty-update re-simulates exactly the cells whose canonical netlist,
+# cell.tcl or model changed: the block cache key, docs/liberty.md)
+LIB_GEN := scripts/liberty.tcl scripts/liberty_qkinds.tcl scripts/cells.tcl
 # regeneration in make test: tt, the first input step of every cell (every arc of the row cells and
-# comparators, one step of nand2/nor2 and the DCVS cells), and of the macros (qdec, qdec_dcvs: 26 of
-# a corner's 49 minutes) their pins, capacitance and leakage only; full: make liberty-regen
+# comparators, one step of nand2/nor2 and the DCVS cells, D->Z of the switches), and of the macros
+# (qdec, qdec_dcvs, qlut2: most of a corner's time) their pins, capacitance and leakage only; full:
+# make liberty-regen
 LIB_TEST_GROUPS := -groups 1 -macro-groups 0
 LIB_REGEN := make -j3 liberty-update (all five corners; liberty-update-<corner> for one)
 
@@ -24,7 +29,7 @@ liberty-update: $(foreach k,$(CORNERS),liberty-update-$(k))
 liberty-update-%: $(PEX_ALL)
 	@$(TCLSH) scripts/liberty.tcl -cache $(B)/liberty/cache $* lib/$(LIB)__$*.lib $(B)/liberty/$* $(ALL_CELLS)
 
-LIB_CHECKS := $(L)/check/liberty_regen_tt_subset.txt $(L)/check/liberty_sta.txt \
+LIB_CHECKS := $(L)/check/liberty_regen_tt_subset.txt $(L)/check/liberty_sta.txt $(L)/check/liberty_sta_qpaths.txt \
               $(foreach k,tt ss,$(L)/check/liberty_resim_$(k).txt) $(L)/check/liberty_bad_corner.txt \
               $(L)/check/liberty_no_netlist.txt $(L)/check/liberty_ngspice_fails.txt $(L)/check/liberty_ngspice_error.txt \
               $(D)/liberty_delay_halved/result.txt $(D)/liberty_number_changed/result.txt $(D)/liberty_sta_warning/result.txt
@@ -35,12 +40,12 @@ liberty-regen: $(foreach k,$(CORNERS),$(L)/check/liberty_regen_$(k).txt)
 
 # the committed Liberty must equal a fresh one (blocks compared after normalising numbers to 4
 # significant digits, scripts/same_liberty.tcl); the failure names each differing cell
-$(L)/check/liberty_regen_%.txt: $(PEX_ALL) scripts/liberty.tcl scripts/same_liberty.tcl
+$(L)/check/liberty_regen_%.txt: $(PEX_ALL) $(LIB_GEN) scripts/same_liberty.tcl lib/$(LIB)__%.lib
 	@mkdir -p $(@D) $(LIB_DIR)
 	@$(TCLSH) scripts/liberty.tcl $* $(LIB_DIR)/$(LIB)__$*.lib $(LIB_DIR)/$* $(ALL_CELLS) > $(LIB_DIR)/$*.log 2>&1; \
 	 $(TCLSH) scripts/same_liberty.tcl lib/$(LIB)__$*.lib $(LIB_DIR)/$(LIB)__$*.lib $@ "$(LIB_REGEN)"
 	$(call progress,lib,liberty-regen-$*)
-$(L)/check/liberty_regen_tt_subset.txt: $(PEX_ALL) scripts/liberty.tcl scripts/same_liberty.tcl
+$(L)/check/liberty_regen_tt_subset.txt: $(PEX_ALL) $(LIB_GEN) scripts/same_liberty.tcl lib/$(LIB)__tt.lib
 	@mkdir -p $(@D) $(LIB_DIR)
 	@$(TCLSH) scripts/liberty.tcl $(LIB_TEST_GROUPS) tt $(LIB_DIR)/subset_tt.lib $(LIB_DIR)/subset_tt $(ALL_CELLS) > $(LIB_DIR)/subset_tt.log 2>&1; \
 	 $(TCLSH) scripts/same_liberty.tcl lib/$(LIB)__tt.lib $(LIB_DIR)/subset_tt.lib $@ "$(LIB_REGEN)"
@@ -52,7 +57,7 @@ $(D)/liberty_number_changed/result.txt: $(L)/check/liberty_regen_tt_subset.txt
 	@$(TCLSH) scripts/halve_delay.tcl -factor 1.002 lib/$(LIB)__tt.lib $(@D)/$(LIB)__tt.lib "$(LIB)__inv_1 Y A cell_rise 2 2" > $(@D)/log
 	@$(TCLSH) scripts/same_liberty.tcl $(@D)/$(LIB)__tt.lib $(LIB_DIR)/subset_tt.lib $(@D)/check.txt "$(LIB_REGEN)"
 	@if grep -q '__inv_1' $(@D)/check.txt; then $(call caught,$(@D)/check.txt,$@); else echo "FAIL not caught or inv_1 not named: $$(cat $(@D)/check.txt)" > $@; fi
-$(L)/check/liberty_resim_%.txt: $(PEX_ALL) scripts/liberty_check.tcl
+$(L)/check/liberty_resim_%.txt: $(PEX_ALL) scripts/liberty_check.tcl scripts/liberty_read.tcl lib/$(LIB)__%.lib
 	@mkdir -p $(@D)
 	@rm -rf $(L)/resim_$*; $(TCLSH) scripts/liberty_check.tcl $* lib/$(LIB)__$*.lib $(L)/resim_$* $(L)/resim_$*/result > $(L)/resim_$*.log 2>&1; \
 	 $(TCLSH) scripts/collect.tcl $@ $(L)/resim_$*/result/*.txt
@@ -63,10 +68,22 @@ sta_lib = CQ_LIBS="$(abspath $(1))" CQ_NETLIST=tests/cases/sta_rowcells.v CQ_TOP
 	 if grep -qi 'warning\|error' $(2); then echo "FAIL $$(grep -i -m1 'warning\|error' $(2))" > $(3); \
 	 elif grep -q 'data arrival time' $(2); then echo "PASS $(words $(1)) corners read without warnings; path timed: $$(grep -m1 'data arrival time' $(2) | xargs)" > $(3); \
 	 else echo "FAIL no timed path in $(2)" > $(3); fi
-$(L)/check/liberty_sta.txt: tests/cases/sta_rowcells.v scripts/sta_check.tcl
+$(L)/check/liberty_sta.txt: tests/cases/sta_rowcells.v scripts/sta_check.tcl $(LIBERTY)
 	@mkdir -p $(@D)
 	@$(call sta_lib,$(LIBERTY),$(L)/sta.log,$@)
 	$(call progress,lib,liberty-sta)
+# OpenSTA, quaternary pass cells: each corner's file read alone (no warning) times a path through
+# nsw, tgsw and qlut2 into a comparator; a corner whose file lacks them fails and names it
+$(L)/check/liberty_sta_qpaths.txt: tests/cases/sta_qpaths.v scripts/sta_check.tcl $(LIBERTY)
+	@mkdir -p $(@D)
+	@fails=""; for k in $(CORNERS); do \
+	   CQ_LIBS="$(abspath lib/$(LIB)__$$k.lib)" CQ_NETLIST=tests/cases/sta_qpaths.v CQ_TOP=sta_qpaths \
+	     sta -no_init -no_splash -exit scripts/sta_check.tcl > $(L)/sta_qpaths_$$k.log 2>&1; \
+	   if grep -qi 'warning\|error' $(L)/sta_qpaths_$$k.log || ! grep -q 'data arrival time' $(L)/sta_qpaths_$$k.log \
+	      || ! grep -q '(sky130_cq_mv__qlut2)' $(L)/sta_qpaths_$$k.log; then fails="$$fails $$k"; fi; done; \
+	 if [ -z "$$fails" ]; then echo "PASS $(words $(CORNERS)) corners each read alone without warnings; path through qlut2 timed, tt arrival $$(grep -m1 'data arrival time' $(L)/sta_qpaths_tt.log | awk '{print $$1}') ns" > $@; \
+	 else echo "FAIL corners$$fails: warning or no path through qlut2 (e.g. $$(grep -hi -m1 'warning\|error' $(foreach k,$(CORNERS),$(L)/sta_qpaths_$(k).log) | head -1 | cut -c1-80)); make -j3 liberty-update-<corner>" > $@; fi
+	$(call progress,lib,liberty-sta-qpaths)
 # damage: a copy of the tt Liberty whose first timing arc names a related pin its cell lacks: the
 # read must warn and the check fail
 $(D)/liberty_sta_warning/result.txt: tests/cases/sta_rowcells.v scripts/sta_check.tcl
@@ -94,12 +111,20 @@ $(L)/check/liberty_ngspice_error.txt: $(B)/inv_1/cell.pex.spice
 	@mkdir -p $(@D) $(L)/broken/inv_1
 	@sed 's/^X0 .*/X0 Y A VGND VNB no_such_device_model w=1 l=1/' $< > $(L)/broken/inv_1/cell.pex.spice
 	@$(call lib_untouched,CQ_BUILD=$(L)/broken $(TCLSH) scripts/liberty.tcl tt lib/$(LIB)__tt.lib $(L)/bad2 inv_1,ngspice_error,ngspice (ngspice) failed)
-# damage: one delay halved (the one the re-simulation picks for inv_1) must be caught
-$(D)/liberty_delay_halved/result.txt: $(B)/inv_1/cell.pex.spice scripts/liberty_check.tcl scripts/halve_delay.tcl
+# damage: in one copy of the tt Liberty, the delay the re-simulation picks for each of inv_1 and the
+# switch and qlut kinds is halved; the re-simulation of those cells must fail on every one of them by
+# its measured difference (an ngspice failure does not count as caught)
+LIB_HALVED := inv_1 nsw tgsw qlut2
+$(D)/liberty_delay_halved/result.txt: $(foreach c,$(LIB_HALVED),$(B)/$(c)/cell.pex.spice) scripts/liberty_check.tcl scripts/liberty_read.tcl scripts/halve_delay.tcl lib/$(LIB)__tt.lib
 	@mkdir -p $(@D)
-	@$(TCLSH) scripts/halve_delay.tcl lib/$(LIB)__tt.lib $(@D)/$(LIB)__tt.lib "$$($(TCLSH) scripts/liberty_check.tcl tt lib/$(LIB)__tt.lib x x -pick | grep '__inv_1 ')"
-	@rm -rf $(@D)/res; $(TCLSH) scripts/liberty_check.tcl tt $(@D)/$(LIB)__tt.lib $(@D)/work $(@D)/res > /dev/null 2>&1; \
-	 cp $(@D)/res/inv_1.txt $(@D)/check.txt; $(call caught,$(@D)/check.txt,$@)
+	@cp lib/$(LIB)__tt.lib $(@D)/$(LIB)__tt.lib; rm -f $(@D)/log; \
+	 $(TCLSH) scripts/liberty_check.tcl tt lib/$(LIB)__tt.lib x x -pick > $(@D)/picks; \
+	 for c in $(LIB_HALVED); do $(TCLSH) scripts/halve_delay.tcl $(@D)/$(LIB)__tt.lib $(@D)/$(LIB)__tt.lib "$$(grep "__$$c " $(@D)/picks)" >> $(@D)/log 2>&1; done
+	@rm -rf $(@D)/res; $(TCLSH) scripts/liberty_check.tcl tt $(@D)/$(LIB)__tt.lib $(@D)/work $(@D)/res -cell "$(LIB_HALVED)" > $(@D)/check.log 2>&1; \
+	 miss=""; for c in $(LIB_HALVED); do grep -q '^FAIL .*re-simulated' $(@D)/res/$$c.txt 2>/dev/null || miss="$$miss $$c"; done; \
+	 if [ -z "$$miss" ]; then echo "PASS caught for $(LIB_HALVED): $$(cut -c6- $(@D)/res/qlut2.txt | cut -c1-70)" > $@; \
+	 else echo "FAIL not caught for$$miss ($(@D)/res)" > $@; fi; \
+	 printf '%-8s %-18s %s\n' damage liberty_delay_halved "$$(cut -c1-90 $@)"
 
 liberty-report: reports/liberty.md
 # reads the committed Liberty as it is (no dependency on it: make test must never regenerate it)

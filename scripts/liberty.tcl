@@ -42,11 +42,13 @@ set vdd $cq::vdd
 set t0 1e-9                               ;# s: first edge
 set probe_window 1e-3                     ;# s: longest settling the probe can see
 set ladder {2e-9 5e-9 1e-8 2e-8 5e-8 1e-7 2e-7 5e-7 1e-6 2e-6 5e-6 1e-5 2e-5 5e-5 1e-4 2e-4 5e-4 1e-3}
-set kinds {logic quaternary tie tap fill}  ;# what this generator characterises
 file mkdir $work
 proc slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 proc spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
 proc fmt {v} { format %.5g $v }
+# switches and qlut2 (quaternary levels passed from an input): scripts/liberty_qkinds.tcl
+source [file join [file dirname [info script]] liberty_qkinds.tcl]
+set kinds [list logic quaternary tie tap fill {*}$qk::kinds]  ;# what this generator characterises
 
 # ---- models: the kit's corner section, with only the two thick-oxide devices ---------------------
 # sky130.lib.spice loads every device of the kit (seconds per circuit); the library uses two. The
@@ -124,7 +126,8 @@ foreach cell $cells {
     if {$cache ne ""} {
         file mkdir $cache
         set kf $work/$cell.key
-        spit $kf "[slurp $work/$cell.pex.spice]\n[slurp [cq::cell_dir $cell]/cell.tcl]\n[slurp [cq::cell_dir $cell]/[cq::libcell $cell].v]\n$corner $slews $loads $max_groups $method $cq::vdd $cq::temperature\n"
+        set extra [expr {$kind($cell) in $qk::kinds ? " [slurp [file join [file dirname [info script]] liberty_qkinds.tcl]] settle [qk::settle $cell] $macro_groups" : ""}]
+        spit $kf "[slurp $work/$cell.pex.spice]\n[slurp [cq::cell_dir $cell]/cell.tcl]\n[slurp [cq::cell_dir $cell]/[cq::libcell $cell].v]\n$corner $slews $loads $max_groups $method $cq::vdd $cq::temperature$extra\n"
         set keyof($cell) [lindex [exec md5sum $kf] 0]
         if {[file exists $cache/$cell.$keyof($cell)]} { set cached($cell) [slurp $cache/$cell.$keyof($cell)] }
     }
@@ -136,6 +139,9 @@ foreach cell $cells {
     set ports($cell) [cq::subckt_ports $pex [cq::libcell $cell]]
     if {$ports($cell) eq ""} { puts stderr "error: $pex has no subckt [cq::libcell $cell]"; exit 2 }
     set n [llength $ins($cell)]
+    # input steps (groups of arcs measured on one instance), in order; -groups keeps the first N
+    set lim [expr {[dict get $info macro] && $macro_groups >= 0 ? $macro_groups : $max_groups}]
+    if {$kind($cell) in $qk::kinds} { set arcs($cell) {}; set qgroups($cell) [qk::groups $cell [expr {$max_groups > 0 ? $lim : ""}]]; continue }
     set codes {}
     for {set c 0} {$c < $radix($cell) ** $n} {incr c} { lappend codes $c }
     set table($cell) {}
@@ -165,8 +171,6 @@ foreach cell $cells {
             }
         }
     }
-    # input steps (groups of arcs measured on one instance), in order; -groups keeps the first N
-    set lim [expr {[dict get $info macro] && $macro_groups >= 0 ? $macro_groups : $max_groups}]
     if {$max_groups > 0} {
         set keys {}
         foreach arc $arcs($cell) { lassign $arc o pin i c1 c2; if {[list $pin $c1 $c2] ni $keys} { lappend keys [list $pin $c1 $c2] } }
@@ -220,8 +224,12 @@ proc instance {cell k drives cload} {
     return $d
 }
 set lo20 [expr {0.2*$vdd}]; set hi80 [expr {0.8*$vdd}]
+proc window_control {g} {
+    return "remcirc\nlet w_$g = 0\nforeach c $::ladder\nif w_$g = 0\nif need_$g < \$c\nlet w_$g = \$c\nend\nend\nend\nprint w_$g\nset wv_$g = \"\$&w_$g\"\n"
+}
 foreach cell $cells {
     if {[info exists cached($cell)]} continue
+    if {[info exists qgroups($cell)]} { qk::control $cell; continue }
     set n [llength $ins($cell)]
     append control "echo @@ $cell\n"
     set groups [dict create]
@@ -263,7 +271,7 @@ foreach cell $cells {
         # the window: three times the slowest output's time to pass its far slew threshold (at
         # least three ramps of the slowest slew), rounded up to 1-2-5
         append control "source ${cell}_p$g.cir\ntran [expr {$probe_window / 50}] [expr {$t0 + $probe_window}]\nlet need_$g = [expr {3 * $rmax}]\n$pcs"
-        append control "remcirc\nlet w_$g = 0\nforeach c $ladder\nif w_$g = 0\nif need_$g < \$c\nlet w_$g = \$c\nend\nend\nend\nprint w_$g\nset wv_$g = \"\$&w_$g\"\n"
+        append control [window_control $g]
         # one circuit per input step: one instance per load; for each slew and direction its input
         # source is altered and a transient of one window runs from the new DC operating point.
         # Every output this step moves is measured on it.
@@ -435,6 +443,11 @@ append L "    index_1 (\"[join $slews {, }]\");\n    index_2 (\"[join $loads {, 
 foreach cell [lsort $cells] {
     if {[info exists cached($cell)]} { append L $cached($cell); puts "liberty  $corner [format %-10s $cell] cached ($cache)"; continue }
     set blockstart [string length $L]
+    if {[info exists qgroups($cell)]} {
+        append L [qk::block $cell]
+        if {$cache ne ""} { spit $cache/$cell.$keyof($cell) [string range $L $blockstart end] }
+        continue
+    }
     set n [llength $ins($cell)]
     set w [cq::cell_width $cq_root/cells/$cell/[cq::libcell $cell].mag]
     append L "  cell ([cq::libcell $cell]) {\n    area : [fmt [expr {$w * $cq::row_height}]];\n"

@@ -13,7 +13,7 @@ proc lib::groups {body indent name} {
     }
     return $res
 }
-# timing groups: list of {cell outpin relpin sense table index1 index2 rows}
+# timing groups: list of {cell outpin relpin sense table index1 index2 rows timing_type}
 proc lib::tables {text} {
     set res {}
     foreach cbody [lib::groups $text "  " cell] {
@@ -23,13 +23,15 @@ proc lib::tables {text} {
             foreach tbody [lib::groups $pbody "      " timing] {
                 regexp {related_pin : "([^"]+)";} $tbody -> rel
                 regexp {timing_sense : ([a-z_]+);} $tbody -> sense
+                set type combinational
+                regexp {timing_type : ([a-z_]+);} $tbody -> type
                 foreach tab {cell_rise cell_fall} {
                     foreach g [lib::groups $tbody "        " $tab] {
                         regexp {index_1 \("([^"]*)"\)} $g -> i1
                         regexp {index_2 \("([^"]*)"\)} $g -> i2
                         regexp {values \((.*)\);} $g -> vals
                         set rows [lmap r [regexp -all -inline {"[^"]*"} $vals] {split [string map {\" "" " " ""} $r] ,}]
-                        lappend res [list $cell $pin $rel $sense $tab [split [string map {" " ""} $i1] ,] [split [string map {" " ""} $i2] ,] $rows]
+                        lappend res [list $cell $pin $rel $sense $tab [split [string map {" " ""} $i1] ,] [split [string map {" " ""} $i2] ,] $rows $type]
                     }
                 }
             }

@@ -11,3 +11,7 @@ set macro   1
 # settle time is not set here: the bench takes the largest 'settle' of the cells the CDL uses
 # (qdec / qcmp_p: 20 us)
 set band    0.15
+# Liberty (scripts/liberty_qkinds.tcl): the select step, as level indices, that the arcs QA->W and
+# QB->W are timed for: 2.2 <-> 3.3 V, qcmp_p's decision, the decoders' slowest step at every corner
+# (reports/liberty.md, qdec); revisit when the comparators change
+set liberty_step {2 3}

@@ -56,11 +56,55 @@ and Verilog model are unchanged (md5 of them with the corner, grid and method) r
 from `build/liberty/cache`, so after the sizing loop resizes a comparator only the comparator
 and the cells built on it are simulated again. The regeneration checks never use the cache.
 
-### Kinds it does not characterise
+### Switches and qlut2: levels passed from an input
 
-`kind switch` (nsw, tgsw: a bidirectional pass device whose output level depends on the data
-level and an external load) and `kind qlut` (qlut2: 18 quaternary inputs) are left out with a
-message naming the cell and its kind; OpenSTA cannot time through them from this library.
+`kind switch` (nsw, tgsw: the select S gates the quaternary data D onto Z) and `kind qlut` (qlut2:
+QA and QB select one of the sixteen configuration pins Cij onto W) pass a level instead of deciding
+one. They are written by `scripts/liberty_qkinds.tcl` (sourced by the generator, same session, same
+grid, same edges from the DC state):
+
+| arc | how it is measured | Liberty |
+|---|---|---|
+| nsw/tgsw D → Z | S on (tgsw: S_N = VDD − S); D steps **1.1 ↔ 2.2 V** (the middle level step) | `combinational`, `positive_unate` |
+| nsw/tgsw S → Z | S rises 0 → 3.3 V; for `cell_rise` D = 2.2 V and Z starts at 1.1 V, for `cell_fall` D = 1.1 V and Z starts at 2.2 V (Z's start set by `.ic`, released when the transient starts: a floating Z keeps its charge) | `timing_type : three_state_enable`; `three_state : "!S"` on Z |
+| qlut2 QA → W, QB → W | the select steps between the levels of `liberty_step` in cells/qlut2/cell.tcl (now **2.2 ↔ 3.3 V**: qcmp_p's decision, the decoders' slowest step), the other select at 0; the two configuration pins the step chooses between at 1.1 / 2.2 V (`positive_unate` group) or 2.2 / 1.1 V (`negative_unate` group); every other pin at 0 | two groups per pin, as for an xor |
+| qlut2 Cij → W | QA = level i, QB = level j; Cij steps 1.1 ↔ 2.2 V | `positive_unate`, all 16 pins |
+
+- **Level-crossing points.** The output moves between the nominal levels of the step (an on
+  switch's DC level is its input's), so delay runs from the input step's midpoint to 1.65 V on the
+  output, and the transition is 20–80 % of the **output's own step** (1.32 → 1.98 V) — the same
+  convention as the comparators' quaternary inputs, whose slew axis is 20–80 % of a one-level step,
+  so a switch's output slew feeds the next table consistently. nsw's weak upper levels (2.08 V for
+  D = 2.2 V under the 1 MΩ keeper at tt, cells/nsw/cell.tcl `swing`) show as its slow rise tail.
+- **Windows** come from `settle` in the cell's cell.tcl (a macro without one: the largest of the
+  cells its CDL instantiates, recursively — qlut2: qdec / qcmp_p's): the probe runs for ten times
+  `settle` (at most 1 ms), then the window is 3× the measured far-threshold time, on the 1-2-5 ladder,
+  as for every cell. A `settle` that shrinks with the comparators shrinks the probe with it; a cell
+  that does not pass the far threshold inside it stops the corner and names cell, pin and corner.
+- **Input capacitance** by charge integration (0.1 ns 0 → 3.3 V edge, 5 ns): D with the switch on
+  (so it includes Z's own wiring and the 2 fF smallest table load), S with D at 0; tgsw's S_N from the
+  charge through its complement source on S's edge; qlut2's Cij with QA = i, QB = j (its path on:
+  W and the node Mi, 44–59 fF at tt), QA / QB with every other pin at 0.
+- **Leakage**: mean supply power of the DC states — switches: D at each level × S off / on; qlut2:
+  the 16 (QA, QB) pairs under Cij = (i + j) mod 4. No `when` (quaternary pins).
+- **Internal energy**: VPWR energy over the window minus the final state's static power over it;
+  nothing is subtracted for the load, which is charged from D or Cij, not from VPWR.
+- Per circuit at most 4 qlut2 instances (each holds ~120 devices with their own model copies).
+
+What Liberty cannot say about them (OpenSTA times the arcs above, nothing more):
+
+- the level on a pin: `function` is left out (Z, W are quaternary); `three_state : "!S"` says only
+  when nsw/tgsw drive Z;
+- that a switch is **bidirectional** and its D pin carries Z's load when on (D is an input here;
+  a driver of D sees D's capacitance above, not the load behind Z);
+- the **disable** arc: a switch turning off leaves Z holding its charge, which no voltage crossing
+  times (no `three_state_disable`), and the held level decays (nsw under a keeper);
+- that the arcs hold for the stated steps only: other data levels (nsw: 2.2 ↔ 3.3 V barely moves Z),
+  other select steps of qlut2 (the 0 ↔ 1.1 and 1.1 ↔ 2.2 V steps go through qcmp_n / qcmp_i) and
+  other configurations give other delays; `liberty_step` must name the slowest step, which changes
+  when the comparators do;
+- reduced swing (nsw passes ~2.1 V for 2.2 and 3.3 V): a downstream comparator reads the level, not a
+  Liberty threshold.
 
 ## Quaternary pins
 
@@ -85,8 +129,8 @@ such a path); what it cannot know:
 - **Regeneration** (`build/lib/check/liberty_regen_tt_subset.txt`): make test regenerates tt for
   **the first input step of every cell** (`liberty.tcl -groups 1 -macro-groups 0`: every arc of
   the row cells inv_1, inv_4, buf_2, the tie, tap and fill cells and the three comparators; the A
-  step of nand2_1, nor2_1 and the DCVS cells, one of the four steps of dcvs_dec2to4) and, for the
-  macros qdec and qdec_dcvs (26 of a corner's 49 minutes), their pins, capacitance and leakage
+  step of nand2_1, nor2_1 and the DCVS cells, one of the four steps of dcvs_dec2to4, the D → Z arc
+  of nsw and tgsw) and, for the macros qdec, qdec_dcvs and qlut2, their pins, capacitance and leakage
   but no arcs (their arcs are covered by the re-simulation below and by `make liberty-regen`),
   and compares that with
   `lib/sky130_cq_mv__tt.lib`. The full five-corner regeneration is `make liberty-regen`.
@@ -102,11 +146,20 @@ such a path); what it cannot know:
 - **OpenSTA** reads all five corners with no warning and times `tests/cases/sta_rowcells.v`
   (every row cell, and a quaternary path through the three comparators into dcvs_and2). Damage: a
   copy whose first timing arc names a pin its cell lacks must give a warning.
+  **Pass cells** (`liberty_sta_qpaths.txt`): each corner's file read **alone** times
+  `tests/cases/sta_qpaths.v` (q → nsw → tgsw → qlut2 QA → qcmp_i → inv_1, the select s enabling
+  both switches) with no warning, and the timed path must pass through qlut2; a corner whose file
+  lacks the cells fails and is named.
 - **Re-simulation**: one arc of each cell, picked by `scripts/liberty_check.tcl` from the cell
   name (not by the generator), re-simulated at tt and ss with a deck of the check's own (the
   kit's full `sky130.lib.spice`, ngspice's default tolerances, the netlist as extracted) at the
-  table's own slew/load grid point: within 10 %. Damage: a copy with the picked inv_1 delay halved
-  must fail.
+  table's own slew/load grid point: within 10 %. Switches and qlut2 are re-simulated by the
+  convention above, which the check rebuilds from cell.tcl and the timing group (related pin,
+  sense, `timing_type`; `.ic` for an enable arc). `liberty_check.tcl -rel PIN` tries the arcs of
+  one related pin by hand (make test never uses it). `CQ_BUILD` points both scripts at another
+  build folder. Damage: one copy with the picked delay of inv_1, nsw, tgsw and qlut2 halved; the
+  re-simulation of each of the four must fail by its measured difference (an ngspice failure does
+  not count).
 - **Bad input**: an unknown corner, a missing extracted netlist, ngspice that cannot run, and
   ngspice failing on a netlist it rejects: an error naming the cause, and
   `lib/sky130_cq_mv__tt.lib` unchanged.
