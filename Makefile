@@ -105,10 +105,11 @@ $(B)/%/check/xor_kit.txt: $(B)/%/cell.gds
 
 checks: $(foreach c,$(CELLS),$(foreach k,$(CHECKS),$(B)/$(c)/check/$(k).txt))
 
+# with CELL= only the selected cells' checks are wiped and summed (others sharing build/ keep theirs)
 test:
-	@rm -rf $(B)/*/check $(B)/damage $(B)/lib
+	@rm -rf $(if $(CELL),$(foreach c,$(CELLS),$(B)/$(c)/check),$(B)/*/check $(B)/damage $(B)/lib)
 	@$(MAKE) --no-print-directory -k checks $(if $(CELL),,library_checks damage reports/row_cells.md $(CMP_CHECKS) $(TEST_EXTRA)); \
-	 set -o pipefail; $(TCLSH) scripts/summary.tcl $(B) $(CHECKS) | tee $(B)/summary.md
+	 set -o pipefail; $(TCLSH) scripts/summary.tcl $(B) $(if $(CELL),-cells '$(CELLS)') $(CHECKS) | tee $(B)/summary.md
 
 clean:
 	rm -rf $(B)

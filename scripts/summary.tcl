@@ -7,6 +7,9 @@
 source [file join [file dirname [info script]] cells.tcl]
 set b [lindex $argv 0]
 set expected [lrange $argv 1 end]   ;# check names each cell must have
+# -cells LIST (make test CELL=...): only these cells, no library checks or damaged copies
+set only {}
+if {[lindex $expected 0] eq "-cells"} { set only [lindex $expected 1]; set expected [lrange $expected 2 end] }
 proc read_result {file} {
     set f [open $file]; set line [string trim [gets $f]]; close $f
     if {![regexp {^(PASS|FAIL) ?(.*)$} $line -> s d]} { return [list FAIL "unreadable result: $line"] }
@@ -19,6 +22,7 @@ proc count {name status detail} {
 }
 set cells [lsort [lmap d [glob -nocomplain -type d $b/*/check] {file tail [file dirname $d]}]]
 set cells [lsearch -all -inline -not -exact $cells lib]
+if {[llength $only]} { set cells [lmap c $cells { if {$c in $only} { set c } else continue }] }
 set checks $expected
 foreach c $cells {
     foreach f [glob -nocomplain $b/$c/check/*.txt] {
@@ -45,7 +49,7 @@ foreach c $cells {
     puts "| $c | [join $row { | }] |"
 }
 foreach {title pattern} [list "Library checks" $b/lib/check/*.txt "Damaged copies (pass = damage caught)" $b/damage/*/result.txt] {
-    set files [lsort [glob -nocomplain $pattern]]
+    set files [expr {[llength $only] ? {} : [lsort [glob -nocomplain $pattern]]}]
     if {![llength $files]} continue
     puts "\n## $title\n\n| check | result | detail |\n|---|---|---|"
     foreach f $files {
