@@ -12,7 +12,8 @@ $(foreach b,$(BLOCKS),$(if $(filter %/$(b),$(BLOCK_DIRS)),,$(error no block '$(b
 BLOCK_DAMAGED := $(filter $(patsubst blocks/%/flow.tcl,%,$(wildcard blocks/*/flow.tcl)),$(BLOCKS))
 OPENROAD   := openroad -no_init -no_splash -exit
 STA        := sta -no_init -no_splash -exit
-BLOCK_SCRIPTS := $(wildcard scripts/block/*.tcl scripts/block/*.py)
+# the scripts the OpenROAD flow reads (the checks' scripts are prerequisites of their own rules)
+BLOCK_SCRIPTS := scripts/block/flow.tcl scripts/block/common.tcl $(wildcard scripts/block/lib_*.tcl)
 BLOCK_CHECKS  := route drc_klayout drc_magic lvs sta
 # blocks whose folder holds a bench.tcl are also simulated (scripts/block/sim.tcl) from the extraction
 BLOCK_SIMULATED := $(foreach b,$(BLOCKS),$(if $(wildcard $(filter %/$(b),$(BLOCK_DIRS))/bench.tcl),$(b)))
@@ -33,6 +34,8 @@ block_route = if [ -s $(1)/flow.txt ] && grep -q '^violations = 0$$' $(1)/flow.t
 	  echo "PASS detailed route: 0 violations, $$(grep '^instances' $(1)/flow.txt | cut -d' ' -f3) instances, die $$(grep '^die_um' $(1)/flow.txt | cut -d' ' -f3-) um" > $(2); \
 	elif [ -s $(1)/flow.txt ]; then echo "FAIL detailed route: $$(grep '^violations' $(1)/flow.txt) ($(1)/drt.rpt)" > $(2); \
 	else echo "FAIL the flow did not finish: $(1)/flow.log" > $(2); fi
+# files a block's bench.tcl reads from other rules' results, named on its "# make:" line
+block_bench_needs = $(if $(wildcard $(1)/bench.tcl),$(shell sed -n 's/^# make: //p' $(1)/bench.tcl))
 block_progress = @printf '%-8s %-18s %s\n' $(1) $(2) "$$(cut -c1-90 $@)"
 
 # $(1) name, $(2) folder, $(3) library (cq|hd), $(4) input files
@@ -60,7 +63,7 @@ $(L)/check/block_$(1)_route.txt: $(BLK)/$(1)/$(1).def
 	@mkdir -p $$(@D)
 	@$$(call block_route,$(BLK)/$(1),$$@)
 	$$(call block_progress,$(1),route)
-$(L)/check/block_$(1)_drc_klayout.txt: $(BLK)/$(1)/$(1).gds
+$(L)/check/block_$(1)_drc_klayout.txt: $(BLK)/$(1)/$(1).gds scripts/klayout_drc.tcl
 	@mkdir -p $$(@D)
 	@$(TCLSH) scripts/klayout_drc.tcl $$< $(1) $(BLK)/$(1)/klayout.xml $$@
 	$$(call block_progress,$(1),drc-klayout)
@@ -78,19 +81,25 @@ $(L)/check/block_$(1)_sta.txt: $(BLK)/$(1)/$(1).def scripts/block/sta.tcl
 	  $(STA) scripts/block/sta.tcl > $(BLK)/$(1)/sta.log 2>&1; tail -1 $(BLK)/$(1)/sta.txt > $$@ 2>/dev/null || echo "FAIL sta stopped: $(BLK)/$(1)/sta.log" > $$@
 	$$(call block_progress,$(1),sta)
 
-$(L)/check/block_$(1)_sim.txt: $(BLK)/$(1)/magic/$(1).pex.spice $(2)/bench.tcl scripts/block/sim.tcl $(wildcard $(dir $(2))conditions.tcl)
+# a bench's "# make: FILE..." line names results of other rules it reads (qhalfadd: qlut2's measured settle)
+$(L)/check/block_$(1)_sim.txt: $(BLK)/$(1)/magic/$(1).pex.spice $(2)/bench.tcl scripts/block/sim.tcl $(wildcard $(dir $(2))conditions.tcl) $(call block_bench_needs,$(2))
 	@mkdir -p $$(@D)
 	@$(TCLSH) scripts/block/sim.tcl $(2)/bench.tcl $$< $(1) $(BLK)/$(1)/sim $$@ > $(BLK)/$(1)/sim.log 2>&1 || echo "FAIL sim.tcl stopped: $$$$(tail -1 $(BLK)/$(1)/sim.log)" > $$@
 	$$(call block_progress,$(1),sim)
 
 # ---- damaged copies (result PASS = caught) ----
-# the routing of one net between two cells removed: the simulated outputs must go wrong
-$(D)/block_$(1)_sim_open/result.txt: $(BLK)/$(1)/$(1).def $(BLK)/$(1)/$(1).gds $(2)/bench.tcl
+# the routing of one net between two cells removed from the DEF, merged and extracted once for the
+# two checks that must catch it (lvs_open, sim_open)
+$(D)/block_$(1)_open/magic/$(1).spice $(D)/block_$(1)_open/magic/$(1).pex.spice &: $(BLK)/$(1)/$(1).def $(BLK)/$(1)/$(1).gds scripts/block/damage_def.tcl scripts/block/merge.tcl scripts/block/magic.tcl
+	@mkdir -p $(D)/block_$(1)_open
+	@$(TCLSH) scripts/block/damage_def.tcl $$< $(D)/block_$(1)_open/$(1).def open auto > $(D)/block_$(1)_open/damage.log
+	@$(TCLSH) scripts/block/merge.tcl $(3) $(D)/block_$(1)_open/$(1).def $(1) $(D)/block_$(1)_open/$(1).gds $(BLK)/$(1) > $(D)/block_$(1)_open/merge.log 2>&1
+	@$(call block_magic,$(D)/block_$(1)_open/$(1).gds,$(1),$(D)/block_$(1)_open/drc.txt,$(D)/block_$(1)_open/magic/$(1).spice) > $(D)/block_$(1)_open/magic.log 2>&1
+# the simulated outputs must go wrong
+$(D)/block_$(1)_sim_open/result.txt: $(D)/block_$(1)_open/magic/$(1).pex.spice $(2)/bench.tcl scripts/block/sim.tcl $(call block_bench_needs,$(2))
 	@mkdir -p $$(@D)
-	@$(TCLSH) scripts/block/damage_def.tcl $$< $$(@D)/$(1).def open auto > $$(@D)/damage.log
-	@$(TCLSH) scripts/block/merge.tcl $(3) $$(@D)/$(1).def $(1) $$(@D)/$(1).gds $(BLK)/$(1) > $$(@D)/merge.log 2>&1
-	@$(call block_magic,$$(@D)/$(1).gds,$(1),$$(@D)/drc.txt,$$(@D)/magic/$(1).spice) > $$(@D)/magic.log 2>&1
-	@$(TCLSH) scripts/block/sim.tcl $(2)/bench.tcl $$(@D)/magic/$(1).pex.spice $(1) $$(@D)/sim $$(@D)/check.txt > $$(@D)/sim.log 2>&1 || true
+	@cp $(D)/block_$(1)_open/damage.log $$(@D)/damage.log
+	@$(TCLSH) scripts/block/sim.tcl $(2)/bench.tcl $$< $(1) $$(@D)/sim $$(@D)/check.txt > $$(@D)/sim.log 2>&1 || true
 	@$$(call caught,$$(@D)/check.txt,$$@)
 # the detailed router stopped after its first pass: violations remain, the route check must fail
 $(D)/block_$(1)_route_first_pass/result.txt: $(BLK)/$(1)/$(1).def
@@ -98,50 +107,70 @@ $(D)/block_$(1)_route_first_pass/result.txt: $(BLK)/$(1)/$(1).def
 	@CQ_DRT_ITERS=0 CQ_LEF_DIR=$(BLK)/$(1) CQ_OUT=$$(@D)/run $(OPENROAD) $(2)/flow.tcl > $$(@D)/run/flow.log 2>&1; $$(call block_route,$$(@D)/run,$$(@D)/check.txt)
 	@$$(call caught,$$(@D)/check.txt,$$@)
 # a 0.15 um met2 stub (below met2's minimum area) added to the routed DEF, 4 um into the die corner
-$(D)/block_$(1)_stub/$(1).gds: $(BLK)/$(1)/$(1).def $(BLK)/$(1)/$(1).gds
+$(D)/block_$(1)_stub/$(1).gds: $(BLK)/$(1)/$(1).def $(BLK)/$(1)/$(1).gds scripts/block/damage_def.tcl scripts/block/merge.tcl
 	@mkdir -p $$(@D)
 	@$(TCLSH) scripts/block/damage_def.tcl $$< $$(@D)/$(1).def stub met2 4 4 > /dev/null
 	@$(TCLSH) scripts/block/merge.tcl $(3) $$(@D)/$(1).def $(1) $$@ $(BLK)/$(1) > $$(@D)/merge.log 2>&1
-$(D)/block_$(1)_drc_stub_klayout/result.txt: $(D)/block_$(1)_stub/$(1).gds
+$(D)/block_$(1)_drc_stub_klayout/result.txt: $(D)/block_$(1)_stub/$(1).gds scripts/klayout_drc.tcl
 	@mkdir -p $$(@D)
 	@$(TCLSH) scripts/klayout_drc.tcl $$< $(1) $$(@D)/klayout.xml $$(@D)/check.txt
 	@$$(call caught,$$(@D)/check.txt,$$@)
-$(D)/block_$(1)_drc_stub_magic/result.txt: $(D)/block_$(1)_stub/$(1).gds
+$(D)/block_$(1)_drc_stub_magic/result.txt: $(D)/block_$(1)_stub/$(1).gds scripts/block/magic.tcl
 	@mkdir -p $$(@D)
 	@$(call block_magic,$$<,$(1),$$(@D)/check.txt,$$(@D)/magic/$(1).spice) > $$(@D)/magic.log 2>&1
 	@$$(call caught,$$(@D)/check.txt,$$@)
 # the well taps tapcell placed removed: Magic must report untapped wells and latch-up distance
-$(D)/block_$(1)_drc_no_taps_magic/result.txt: $(BLK)/$(1)/$(1).def $(BLK)/$(1)/$(1).gds
+$(D)/block_$(1)_drc_no_taps_magic/result.txt: $(BLK)/$(1)/$(1).def $(BLK)/$(1)/$(1).gds scripts/block/damage_def.tcl scripts/block/merge.tcl scripts/block/magic.tcl
 	@mkdir -p $$(@D)
 	@$(TCLSH) scripts/block/damage_def.tcl $$< $$(@D)/$(1).def drop $$$$($(TCLSH) scripts/block/info.tcl $(2) tap) > $$(@D)/damage.log
 	@$(TCLSH) scripts/block/merge.tcl $(3) $$(@D)/$(1).def $(1) $$(@D)/$(1).gds $(BLK)/$(1) > $$(@D)/merge.log 2>&1
 	@$(call block_magic,$$(@D)/$(1).gds,$(1),$$(@D)/check.txt,$$(@D)/magic/$(1).spice) > $$(@D)/magic.log 2>&1
 	@$$(call caught,$$(@D)/check.txt,$$@)
-# the routing of one net between two cells removed from the DEF: LVS must fail
-$(D)/block_$(1)_lvs_open/result.txt: $(BLK)/$(1)/$(1).def $(BLK)/$(1)/$(1).gds
+# the same open: LVS must fail
+$(D)/block_$(1)_lvs_open/result.txt: $(D)/block_$(1)_open/magic/$(1).spice $(BLK)/$(1)/$(1).def scripts/block/lvs.tcl
 	@mkdir -p $$(@D)
-	@$(TCLSH) scripts/block/damage_def.tcl $$< $$(@D)/$(1).def open auto > $$(@D)/damage.log
-	@$(TCLSH) scripts/block/merge.tcl $(3) $$(@D)/$(1).def $(1) $$(@D)/$(1).gds $(BLK)/$(1) > $$(@D)/merge.log 2>&1
-	@$(call block_magic,$$(@D)/$(1).gds,$(1),$$(@D)/drc.txt,$$(@D)/magic/$(1).spice) > $$(@D)/magic.log 2>&1
-	@$(TCLSH) scripts/block/lvs.tcl $(3) $$(@D)/magic/$(1).spice $(BLK)/$(1)/$(1).pwr.v $(1) $$(@D)/lvs $$(@D)/check.txt > $$(@D)/lvs.log 2>&1 || true
+	@cp $(D)/block_$(1)_open/damage.log $$(@D)/damage.log
+	@$(TCLSH) scripts/block/lvs.tcl $(3) $$< $(BLK)/$(1)/$(1).pwr.v $(1) $$(@D)/lvs $$(@D)/check.txt > $$(@D)/lvs.log 2>&1 || true
 	@$$(call caught,$$(@D)/check.txt,$$@)
 # the parasitics of the first net a cell drives removed from the SPEF: the STA check must report it unannotated
-$(D)/block_$(1)_sta_spef_net/result.txt: $(BLK)/$(1)/$(1).def
+$(D)/block_$(1)_sta_spef_net/result.txt: $(BLK)/$(1)/$(1).def scripts/block/sta.tcl
 	@mkdir -p $$(@D)
 	@awk '/^\*D_NET /{inn=1; buf=""; drv=0} inn{buf=buf $$$$0 "\n"; if ($$$$0 ~ /^\*I .* O/) drv=1; if ($$$$0 ~ /^\*END/) {inn=0; if (drv && !done) done=1; else printf "%s", buf}; next} {print}' \
 	  $(BLK)/$(1)/$(1).spef > $$(@D)/$(1).spef
 	@CQ_ROOT=$(CURDIR) CQ_LIB=$(3) CQ_VERILOG=$(BLK)/$(1)/$(1).v CQ_TOP=$(1) CQ_SPEF=$$(@D)/$(1).spef CQ_OUT=$$(@D)/sta.txt \
-	  $(STA) scripts/block/sta.tcl > $$(@D)/sta.log 2>&1; tail -1 $$(@D)/sta.txt > $$(@D)/check.txt 2>/dev/null || echo "FAIL sta stopped" > $$(@D)/check.txt
+	  $(STA) scripts/block/sta.tcl > $$(@D)/sta.log 2>&1; tail -1 $$(@D)/sta.txt > $$(@D)/check.txt 2>/dev/null || echo "ERROR sta stopped (not a caught damage): $$(@D)/sta.log" > $$(@D)/check.txt
 	@$$(call caught,$$(@D)/check.txt,$$@)
 endef
 
-# reports/qlut2_vs_blut4.md: the binary LUT4 side (compare/blut4_hd) beside a simulated qlut2 block
-# (QLUT2_BLOCK, once it exists); a side without results is printed as pending.  Not in make test
-# until the qlut2 side exists.
-QLUT2_BLOCK ?= qlut2_cq
+# reports/qlut2_vs_blut4.md (compare/report.tcl): the sum qlut2 inside the half adder (QLUT2_BLOCK,
+# measured alone by its bench's probe) beside two binary LUT4s (compare/blut4_hd), both simulated.
+#   make compare-report   writes reports/qlut2_vs_blut4.md
+# In make test the report is written to build/blocks/ and counts a PASS when both sides have
+# numbers; its damaged copy (the quaternary side's results missing) must give a FAIL.
+QLUT2_BLOCK ?= qhalfadd
+CMP_SIDES := $(L)/check/block_blut4_hd_sim.txt $(L)/check/block_$(QLUT2_BLOCK)_sim.txt compare/report.tcl compare/conditions.tcl
 .PHONY: compare-report
-compare-report: $(L)/check/block_blut4_hd_sim.txt $(if $(filter $(QLUT2_BLOCK),$(BLOCKS)),$(L)/check/block_$(QLUT2_BLOCK)_sim.txt)
+compare-report: $(CMP_SIDES)
 	@$(TCLSH) compare/report.tcl reports/qlut2_vs_blut4.md $(BLK) blut4_hd $(QLUT2_BLOCK)
+# (only when both blocks are selected: make BLOCK=rowcells blocks leaves it out)
+ifeq ($(words $(filter blut4_hd $(QLUT2_BLOCK),$(BLOCKS))),2)
+$(L)/check/block_compare_report.txt: $(CMP_SIDES)
+	@mkdir -p $(@D)
+	@if $(TCLSH) compare/report.tcl $(BLK)/qlut2_vs_blut4.md $(BLK) blut4_hd $(QLUT2_BLOCK) > $(BLK)/report.log 2>&1; \
+	 then echo "PASS both sides measured: $(BLK)/qlut2_vs_blut4.md" > $@; \
+	 else echo "FAIL $$(tail -1 $(BLK)/report.log)" > $@; fi
+	$(call block_progress,compare,report)
+# damaged copy: the quaternary side's simulation results absent (a copy of build/blocks without them)
+$(D)/block_compare_report_pending/result.txt: $(CMP_SIDES)
+	@rm -rf $(@D); mkdir -p $(@D)/blocks/$(QLUT2_BLOCK)/sim $(@D)/blocks/blut4_hd/sim
+	@cp $(BLK)/blut4_hd/flow.txt $(@D)/blocks/blut4_hd/ && cp $(BLK)/blut4_hd/sim/results.txt $(@D)/blocks/blut4_hd/sim/
+	@cp $(BLK)/$(QLUT2_BLOCK)/flow.txt $(BLK)/$(QLUT2_BLOCK)/cells.lef $(@D)/blocks/$(QLUT2_BLOCK)/
+	@if $(TCLSH) compare/report.tcl $(@D)/report.md $(@D)/blocks blut4_hd $(QLUT2_BLOCK) > $(@D)/report.log 2>&1; \
+	 then echo "PASS the report was written without the quaternary side" > $(@D)/check.txt; \
+	 else echo "FAIL $$(grep -m1 '^Pending' $(@D)/report.md)" > $(@D)/check.txt; fi
+	@$(call caught,$(@D)/check.txt,$@)
+blocks: $(L)/check/block_compare_report.txt $(D)/block_compare_report_pending/result.txt
+endif
 
 # per block: its folder, library and input files (scripts/block/info.tcl names a malformed folder)
 $(foreach b,$(BLOCKS),$(eval _bi := $(shell $(TCLSH) scripts/block/info.tcl $(filter %/$(b),$(BLOCK_DIRS))))\

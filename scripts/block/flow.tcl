@@ -84,6 +84,23 @@ set strap_pitch [expr {min($strap_pitch, ($cx1 - $cx0) / 2.0)}]
 add_pdn_stripe -grid core -layer $strap_layer -width $strap_width -pitch $strap_pitch -offset [expr {$strap_pitch / 2}]
 add_pdn_connect -grid core -layers [list met1 $strap_layer]
 pdngen
+# No strap-to-rail via stacks (nor their met2/met3 patches) over the wide macros: their met3 pads would sit 0.1 um from a macro's
+# own met3 trunks near its rail (met3.2; qlut2 in blocks/qhalfadd).  The macro's rails are fed by
+# abutment through the row's rails from the straps beside it (the core is at least 2 tap distances
+# wider than the widest macro, so every macro row has a strap beyond the macro).
+foreach inst $wide {
+    set bb [$inst getBBox]
+    foreach net {VPWR VGND} {
+        foreach sw [[$block findNet $net] getSWires] {
+            foreach w [$sw getWires] {
+                # the stacks' vias and their min-area patches (DRCFILL) between the rail and strap layers
+                if {![$w isVia] && [[$w getTechLayer] getName] in [list met1 $strap_layer]} continue
+                set x [expr {([$w xMin] + [$w xMax]) / 2}]; set y [expr {([$w yMin] + [$w yMax]) / 2}]
+                if {$x >= [$bb xMin] && $x <= [$bb xMax] && $y >= [$bb yMin] && $y <= [$bb yMax]} { odb::dbSBox_destroy $w }
+            }
+        }
+    }
+}
 
 place_pins -hor_layers met3 -ver_layers met2
 global_placement -density [expr {$utilization / 100.0 + 0.1}]
@@ -93,7 +110,16 @@ check_placement -verbose
 
 set_routing_layers -signal $signal_layers
 global_route
+# The detailed router's pin access treats a CORE cell as a standard cell and searches access
+# patterns over all its pins together: for qlut2 (19 li1 pins under a 112 um obstruction) that took
+# 300 s of the 302 s of blocks/qhalfadd's flow.  As a BLOCK (macro) each pin is accessed on its
+# own (checked by the router's own DRC and afterwards by the KLayout and Magic checks): pin
+# access 12 s, the flow 14 s.  Only the router sees the change: placement, taps and fillers ran
+# with the cell as CORE, and the class is restored before anything is written.
+set wide_masters [lsort -unique [lmap inst $wide {[$inst getMaster] getName}]]
+foreach m $wide_masters { [[ord::get_db] findMaster $m] setType BLOCK }
 detailed_route -output_drc $out/drt.rpt -verbose 0 {*}[expr {[info exists ::env(CQ_DRT_ITERS)] ? [list -droute_end_iter $::env(CQ_DRT_ITERS)] : {}}]
+foreach m $wide_masters { [[ord::get_db] findMaster $m] setType CORE }
 set violations 0
 if {[file exists $out/drt.rpt]} {
     set f [open $out/drt.rpt]; set violations [regexp -all -line {^\s*violation type:} [read $f]]; close $f

@@ -31,6 +31,10 @@ namespace eval blk {
 }
 # a cell's CDL as netgen reads it (plain SPICE subcircuits), after the CDL of every library cell it
 # instantiates (hierarchical cells such as qlut2); each subcircuit once per schematic
+# the library cells a CDL text instantiates
+proc blk::cdl_subcells {text} {
+    lmap {- sub} [regexp -all -inline -line "^X.*\\s(${blk::prefix}\\S+)\\s*$" $text] {set sub}
+}
 proc blk::cdl_text {name file} {
     variable cdl_seen
     if {![info exists cdl_seen]} { set cdl_seen {} }
@@ -38,7 +42,7 @@ proc blk::cdl_text {name file} {
     lappend cdl_seen $name
     set f [open $file]; set t [read $f]; close $f
     set out ""
-    foreach {- sub} [regexp -all -inline -line "^X.*\\s(${blk::prefix}\\S+)\\s*$" $t] {
+    foreach sub [blk::cdl_subcells $t] {
         set src [blk::cell_cdl $sub]
         if {![file exists $src]} { error "$src missing: $name instantiates $sub" }
         append out [blk::cdl_text $sub $src]
@@ -56,5 +60,15 @@ proc blk::inputs {netlist} {
     set cells [lsort -unique [concat [regexp -all -inline "${prefix}\[a-z0-9_\]+" $t] [list $blk::tap] $blk::fillers]]
     set files [dict values $blk::liberty]
     foreach c $cells { lappend files [blk::cell_lef $c] [blk::cell_gds $c] [blk::cell_cdl $c] }
+    # LVS reads the CDL of the cells a cell instantiates as well (qlut2: qdec, tgsw, comparators)
+    set seen $cells
+    for {set k 0} {$k < [llength $seen]} {incr k} {
+        set cdl [blk::cell_cdl [lindex $seen $k]]
+        if {![file exists $cdl]} continue
+        set f [open $cdl]; set t [read $f]; close $f
+        foreach sub [blk::cdl_subcells $t] {
+            if {$sub ni $seen} { lappend seen $sub; lappend files [blk::cell_cdl $sub] }
+        }
+    }
     return $files
 }

@@ -18,6 +18,12 @@ gds read $gds
 load $top
 select top cell
 extract style ngspice()
+# .ext files in this run's own folder only: cells read from GDS have no file of their own, and
+# Magic wrote their .ext into the first folder of the search path (cells/buf_2/) and ext2spice read
+# them back from there, shared by every concurrent extraction (the routed block and its damaged
+# copy then got each other's netlists).  Everything is loaded from the GDS by now.
+path search $work
+extract path $work
 extract all
 ext2spice lvs
 ext2spice -o $spice_out

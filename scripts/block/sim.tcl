@@ -6,10 +6,19 @@
 #   outputs, instances (name -> dict of constant pin -> V), vectors (list of dict input -> V),
 #   proc expected {inst k} -> dict output -> V, and the cmp:: conditions (load, edge, period,
 #   corner, temperature).  Each instance has its own supply source, so energy is per instance.
+#   Energy counts every source that holds a level: the supply and each constant pin at its voltage
+#   (configuration levels such as qlut2's 1.1 / 2.2 V deliver the charge of the outputs they drive),
+#   over evaluations 2..n (the first starts from the operating point).  Settled (static) power: the
+#   average power over the last fifth of each of those evaluations, averaged over them.
+#   Optional: probes (name -> dict cell C net N): the one instance of cell C inside TOP whose pins
+#   touch net N (e.g. the qlut2 that drives S) gets a 0 V ammeter on each pin that is neither one of
+#   its own internal nodes, a signal input or output of TOP nor ground; its energy (sum over those
+#   pins of the average voltage times the charge) and worst delay are written as probe_<name>_*.
 # RESULT: "PASS|FAIL ..."; WORK/results.txt: key = value lines for reports.
 if {[llength $argv] != 5} { puts stderr "usage: sim.tcl BENCH PEX TOP WORK RESULT"; exit 2 }
 lassign $argv bench pex top work result
 foreach f [list $bench $pex] { if {![file exists $f]} { puts stderr "error: $f missing"; exit 2 } }
+source [file join [file dirname [info script]] .. cells.tcl]
 source $bench
 file mkdir $work
 proc finish {status detail} {
@@ -27,6 +36,54 @@ foreach line [lrange [split [string range $text $idx end] \n] 0 end] {
 set period $cmp::period; set edge $cmp::edge; set n [llength $vectors]
 set tstop [expr {$period * $n}]
 lassign $supplies pwr gnd pb nb
+# probes: a copy of the netlist with the ammeters inside TOP
+set probe_meas {}; set probe_errors {}
+if {[info exists probes] && [dict size $probes]} {
+    set lines [split $text \n]
+    # join "+" continuations, remembering the body of TOP
+    set joined {}
+    foreach l $lines {
+        if {[string match "+*" $l] && [llength $joined]} { lset joined end "[lindex $joined end] [string range $l 1 end]" } else { lappend joined $l }
+    }
+    set in 0; set body {}; set start -1; set stop -1
+    for {set i 0} {$i < [llength $joined]} {incr i} {
+        set l [lindex $joined $i]
+        if {[regexp -nocase "^\\.subckt $top\\s" $l]} { set in 1; set start $i; continue }
+        if {$in && [regexp -nocase {^\.ends} $l]} { set stop $i; break }
+    }
+    if {$start < 0 || $stop < 0} { finish FAIL "probes: no body of subckt $top in $pex" }
+    set skip [concat $inputs $outputs [list $gnd $nb]]
+    set extra {}
+    dict for {name spec} $probes {
+        set hits {}
+        for {set i [expr {$start + 1}]} {$i < $stop} {incr i} {
+            set w [lindex $joined $i]
+            if {[string match -nocase x* $w] && [lindex $w end] eq [dict get $spec cell] && [dict get $spec net] in [lrange $w 1 end-1]} { lappend hits $i }
+        }
+        # not found: simulated without it, and the result fails (after any wrong output)
+        if {[llength $hits] != 1} { lappend probe_errors "probe $name: [llength $hits] instances of [dict get $spec cell] on net [dict get $spec net] in $top (want exactly one)"; continue }
+        set i [lindex $hits 0]; set w [lindex $joined $i]
+        set iname [string range [lindex $w 0] 1 end]
+        set nodes {}; set k 0; set pins {}
+        foreach node [lrange $w 1 end-1] {
+            if {[string match $iname/* $node] || $node in $skip} { lappend nodes $node; continue }
+            if {![dict exists $pins $node]} {
+                dict set pins $node pr_${name}_$k
+                lappend extra "Vpr_${name}_$k $node pr_${name}_$k 0"
+                incr k
+            }
+            lappend nodes [dict get $pins $node]
+        }
+        lset joined $i "[lindex $w 0] [join $nodes { }] [lindex $w end]"
+        # the power into the instance through those pins, as the voltage of node pw_<name>
+        lappend extra "Bpw_$name pw_$name 0 V=[join [lmap pn [dict values $pins] {string cat "v($pn)*i(Vpr_[string range $pn 3 end])"}] +]"
+        lappend probe_meas $name
+        puts "probe $name: $iname, ammeters on [dict keys $pins]"
+    }
+    set joined [linsert $joined $stop {*}$extra]
+    set pex [file normalize $work/probed.pex.spice]
+    set f [open $pex w]; puts $f [join $joined \n]; close $f
+}
 set deck "* $top: extracted with parasitic C, $cmp::corner\n"
 append deck ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $cmp::corner\n"
 append deck ".include [file normalize $pex]\n.temp $cmp::temperature\n.option noinit\n"
@@ -65,24 +122,29 @@ dict for {inst consts} $instances {
             lappend meas "meas tran d_${inst}_${o}_$k trig at=[expr {$t0 + $edge / 2}] targ v(${inst}_$o) val=[expr {($was + $now) / 2.0}] td=$t0 cross=1"
         }
     }
-    # supply charge over evaluations 1..n-1 (the first holds the initial operating point)
-    lappend meas "meas tran q_$inst integ i(Vdd_$inst) from=$period to=$tstop"
-    lappend meas "meas tran i_static_$inst avg i(Vdd_$inst) from=[expr {$tstop - $period / 5}] to=$tstop"
+    # power drawn from the supply and the constant sources, as the voltage of node pw_<inst>
+    append deck "Bpw_$inst pw_$inst 0 V=-$vdd*i(Vdd_$inst)[join [lmap {p v} $consts {expr {$v == 0 ? "" : "-$v*i(Vc_${inst}_$p)"}}] {}]\n"
+    # energy over evaluations 1..n-1 (the first holds the initial operating point); settled power:
+    # the average over the last fifth of each of those evaluations
+    foreach {tag node} [concat [list $inst pw_$inst] [concat {*}[lmap pr $probe_meas {list ${inst}_$pr x$inst.pw_$pr}]]] {
+        lappend meas "meas tran e_$tag integ v($node) from=$period to=$tstop"
+        for {set k 1} {$k < $n} {incr k} {
+            lappend meas "meas tran s_${tag}_$k avg v($node) from=[expr {($k + 0.8) * $period}] to=[expr {($k + 1) * $period}]"
+        }
+    }
 }
 append deck ".tran [expr {$edge / 10}] $tstop 0 [expr {$edge / 2}]\n"
 append deck ".control\nrun\n[join $meas \n]\n.endc\n.end\n"
-set f [open $work/sim.spice w]; puts $f $deck; close $f
-file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit $work/.spiceinit
-set cwd [pwd]; cd $work
-catch {exec ngspice -b sim.spice 2>@1} log
-cd $cwd
-set f [open $work/ngspice.log w]; puts $f $log; close $f
+set log [cq::ngspice $work sim $deck]
 proc val {name} {
     global log
-    if {![regexp -line "^${name}\\s*=\\s*(\\S+)" $log -> v]} { return "" }
+    # ngspice prints measure names in lower case (outputs such as S or CO)
+    if {![regexp -nocase -line "^${name}\\s*=\\s*(\\S+)" $log -> v]} { return "" }
     return $v
 }
 set bad {}; set checked 0; set worst 0; set worst_at ""; set energy 0; set static 0
+set worst_out [dict create]
+set penergy [dict create]; set pstatic [dict create]
 dict for {inst consts} $instances {
     for {set k 0} {$k < $n} {incr k} {
         dict for {o want} [expected $inst $k] {
@@ -91,17 +153,35 @@ dict for {inst consts} $instances {
             if {$got eq "" || abs($got - $want) > $band} { lappend bad "$inst $o vector $k: [expr {$got eq "" ? "no value" : [format %.3f $got]}] V, want $want" }
             set d [val d_${inst}_${o}_$k]
             if {$d ne "" && $d > $worst} { set worst $d; set worst_at "$inst $o vector $k" }
+            if {$d ne "" && (![dict exists $worst_out $o] || $d > [dict get $worst_out $o])} { dict set worst_out $o $d }
         }
     }
-    set q [val q_$inst]
-    if {$q eq ""} { lappend bad "$inst: no supply charge" } else { set energy [expr {$energy - $q * $vdd}] }
-    set is [val i_static_$inst]
-    if {$is ne ""} { set static [expr {$static - $is * $vdd}] }
+    foreach {tag name} [concat [list $inst ""] [concat {*}[lmap pr $probe_meas {list ${inst}_$pr $pr}]]] {
+        set e [val e_$tag]; set st 0.0
+        for {set k 1} {$k < $n} {incr k} {
+            set v [val s_${tag}_$k]
+            if {$v eq ""} { set st ""; break }
+            set st [expr {$st + $v / ($n - 1)}]
+        }
+        if {$e eq "" || $st eq ""} { lappend probe_errors "$tag: no energy or settled power measured"; continue }
+        if {$name eq ""} {
+            set energy [expr {$energy + $e}]; set static [expr {$static + $st}]
+        } else {
+            if {![dict exists $penergy $name]} { dict set penergy $name 0.0; dict set pstatic $name 0.0 }
+            dict set penergy $name [expr {[dict get $penergy $name] + $e}]
+            dict set pstatic $name [expr {[dict get $pstatic $name] + $st}]
+        }
+    }
 }
 set eval_energy [expr {$energy / ($n - 1)}]
 set f [open $work/results.txt w]
-puts $f "vectors = $n\ninstances = [dict size $instances]\nvdd = $vdd\nload_F = $cmp::load\nperiod_s = $period\ncorner = $cmp::corner"
+puts $f "vectors = $n\ninstances = [dict size $instances]\nvdd = $vdd\nload_F = $cmp::load\nperiod_s = $period\nedge_s = $edge\ncorner = $cmp::corner"
 puts $f "worst_delay_s = $worst\nworst_delay_at = $worst_at\nenergy_per_evaluation_J = $eval_energy\nstatic_power_W = $static"
+dict for {o d} $worst_out { puts $f "worst_delay_${o}_s = $d" }
+dict for {name e} $penergy {
+    puts $f "probe_${name}_energy_per_evaluation_J = [expr {$e / ($n - 1)}]\nprobe_${name}_static_power_W = [dict get $pstatic $name]"
+}
 close $f
-if {[llength $bad]} { finish FAIL "[llength $bad] of $checked outputs off by more than [format %.3g $band] V: [join [lrange $bad 0 2] {; }]" }
+if {[llength $bad]} { finish FAIL "[llength $bad] of $checked outputs off by more than [format %.3g $band] V: [join [lrange [concat $bad $probe_errors] 0 2] {; }]" }
+if {[llength $probe_errors]} { finish FAIL [join $probe_errors {; }] }
 finish PASS "$checked outputs within [format %.3g $band] V of expected ($n vectors x [dict size $instances] instances, $cmp::corner); worst delay [format %.3f [expr {$worst * 1e9}]] ns ($worst_at), energy/evaluation [format %.1f [expr {$eval_energy * 1e15}]] fJ (all instances)"

@@ -19,6 +19,17 @@ set missing {}
 foreach l [split $ann \n] {
     if {[regexp {^\s+(\S+)\s*$} $l -> n] && $n ni $blk::supplies} { lappend missing $n }
 }
+# nets driven by cells without Liberty timing (qlut2) are not in that report: every net of the
+# netlist must also have a *D_NET in the SPEF itself
+set f [open $::env(CQ_SPEF)]; set spef [read $f]; close $f
+set nmap [dict create]
+foreach {- k v} [regexp -all -inline -line {^(\*\d+)\s+(\S+)\s*$} $spef] { dict set nmap $k $v }
+set dnets {}
+foreach {- n} [regexp -all -inline -line {^\*D_NET\s+(\S+)} $spef] { lappend dnets [expr {[dict exists $nmap $n] ? [dict get $nmap $n] : $n}] }
+foreach net [get_nets *] {
+    set n [get_full_name $net]
+    if {$n ni $blk::supplies && $n ni $dnets && [string map {\\ {}} $n] ni [lmap d $dnets {string map {\\ {}} $d}]} { lappend missing $n }
+}
 if {[llength $missing] || ![regexp {Found \d+ unannotated} $ann]} {
     puts $out "FAIL SPEF does not cover every signal net: missing [lrange $missing 0 4]"; close $out; exit 0
 }

@@ -8,9 +8,21 @@ A block is a folder `blocks/<name>/` (or `compare/<name>/` for comparison blocks
 | `flow.tcl` | two lines: a comment and `set block_lib cq; source [file join [set block_dir ...] .. .. scripts block flow.tcl]` (copy `rowcells/flow.tcl`; `cq` is this library, `hd` the kit's sky130_fd_sc_hd) |
 | `bench.tcl` | optional: simulation vectors and expected levels for `scripts/block/sim.tcl` (see `compare/blut4_hd/bench.tcl`) |
 
-`mk/blocks.mk` finds every such folder; nothing else is to be edited to add a block (for example
-`blocks/qhalfadd/` once the qlut2 cell exists). `make blocks` (part of `make test`) routes and checks
-them all; `make BLOCK=rowcells blocks` one.
+`mk/blocks.mk` finds every such folder; nothing else is to be edited to add a block. A bench that
+reads another rule's result names it on a `# make: FILE` line (qhalfadd: qlut2's tt bench, whose
+measured settle time sets the simulated time per input pair). `make blocks` (part of `make test`)
+routes and checks them all; `make BLOCK=rowcells blocks` one.
+
+| block | what |
+|---|---|
+| `blocks/rowcells` | every row cell, 50+ instances over several rows |
+| `blocks/qhalfadd` | quaternary half adder: two qlut2 (S = (QA + QB) mod 4, CO = carry), configuration pins from tiehi / tielo and the block pins L1 (1.1 V) and L2 (2.2 V), and an inv_1 -> inv_4 -> buf_2 chain T -> TO |
+| `compare/blut4_hd` | binary LUT4 of the kit's sky130_fd_sc_hd mux4 cells at 1.8 V, for `reports/qlut2_vs_blut4.md` only |
+
+A block's results depend on the cells' committed views through make: the cells' LEF and GDS
+(`build/<cell>/`), their CDL and the CDL of every cell they instantiate (qlut2: qdec, tgsw, the
+comparators), and the Liberty; a regenerated (e.g. wider) qlut2 re-runs the block. The die is sized
+from the cells' area and the widest macro, never stated.
 
 ## Flow (`scripts/block/flow.tcl`, plain OpenROAD Tcl)
 
@@ -21,7 +33,9 @@ of rows; tracks (`li1` and `met1` from `tech/template.tcl`, the upper metals at 
 pitches); cells wider than the gap between two taps (macros that carry their own taps, e.g. qdec)
 fixed at the start of the lowest rows; `tapcell -distance tap_spacing/2` (OpenROAD's checkerboard:
 in-row pitch `tap_spacing`, neighbouring rows offset by half of it); PDN: met1 rails
-(`rail_width`, VPB to VPWR, VNB to VGND) and met4 straps that are the block's power pins; pins on
+(`rail_width`, VPB to VPWR, VNB to VGND) and met4 straps that are the block's power pins, with no
+strap-to-rail via stacks over the wide macros (their met3 pads would sit 0.1 um from qlut2's own
+met3, met3.2; the macro's rails are fed through the row's rails beside it); pins on
 met2/met3; global and detailed placement; fillers; global and detailed route (met1-met4);
 `extract_parasitics` (the kit's OpenRCX rules); DEF, SPEF, `write_verilog` and
 `write_verilog -include_pwr_gnd`. Results stay in `build/blocks/<name>/`.
@@ -38,7 +52,8 @@ Library descriptions: `scripts/block/lib_cq.tcl` (template numbers only from `te
 | drc_magic | Magic drc(full) on the flattened merged GDS | `drc_stub_magic` (same stub), `drc_no_taps_magic`: the taps removed (nwell.4, LU.2, LU.3) |
 | lvs | Magic's hierarchical extraction against `write_verilog -include_pwr_gnd` over the cells' CDL (subcells' CDL included), netgen: unique match, every cell and the block | `lvs_open`: one net's routing removed from the DEF |
 | sta | OpenSTA at tt and ss with the SPEF; every signal net annotated | `sta_spef_net`: one net's parasitics removed from the SPEF |
-| sim (blocks with `bench.tcl`) | ngspice on the extraction with parasitic C, every output against its expected level | `sim_open`: one net's routing removed |
+| sim (blocks with `bench.tcl`) | ngspice on the extraction with parasitic C, every output against its expected level; energy of the supply and every constant (configuration) source; a bench's `probes` measure one instance alone (0 V ammeters on its supply and configuration pins) | `sim_open`: one net's routing removed (the same damaged extraction as `lvs_open`) |
+| compare report | `compare/report.tcl` writes `build/blocks/qlut2_vs_blut4.md` (`make compare-report`: `reports/`); PASS when both sides have simulated numbers | `compare_report_pending`: the quaternary side's results absent |
 
 ## Findings
 
@@ -48,3 +63,21 @@ Library descriptions: `scripts/block/lib_cq.tcl` (template numbers only from `te
 - Magic's `flatten` of the GDS-read block keeps the devices' paint (DRC) but a flat extraction of it
   lost the thick-oxide nfets; the block is extracted hierarchically instead (netgen then matches
   each cell with its CDL as well as the block).
+- The detailed router's pin access for a wide CORE cell with many pins (qlut2: 19 li1 pins under
+  one 112 um obstruction) took 300 of the 302 s of qhalfadd's flow: it searches access patterns over
+  all pins of a standard cell together. The flow marks the wide macros BLOCK for `detailed_route`
+  only (each pin accessed alone): 12 s, same 0 violations, DRC and LVS clean.
+- Magic wrote the .ext files of GDS-read cells into the first folder of its search path
+  (`cells/buf_2/`) and ext2spice read them back from there: concurrent extractions (a block and its
+  damaged copy under `make -j`) got each other's netlists. `scripts/block/magic.tcl` now keeps them
+  in its own output folder (`path search` and `extract path`).
+
+## Cost in make test (measured, 8-core machine shared with other jobs, `make -j2`)
+
+| part | wall | CPU |
+|---|---|---|
+| qhalfadd: route, DRC x2, LVS, STA, simulation, 7 damaged copies | 2 m 43 s | 4.7 min |
+| rowcells, blut4_hd and the comparison report, with their damaged copies | 2 m 17 s | 4.0 min |
+
+qhalfadd's simulation (16 pairs, 1.26 us each from qlut2's measured settle time) takes 78 s; at the
+comparators' stated 20 us per pair it took 8.7 min. The previous flow's pin access alone was 5 min.
