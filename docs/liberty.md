@@ -55,6 +55,18 @@ gives the same deck and the same numbers.
 and Verilog model are unchanged (md5 of them with the corner, grid and method) reuses its block
 from `build/liberty/cache`, so after the sizing loop resizes a comparator only the comparator
 and the cells built on it are simulated again. The regeneration checks never use the cache.
+For the switch and qlut kinds the key also holds `scripts/liberty_qkinds.tcl` and the settle time
+the probe uses (qlut2: its subcells'), so a comparator whose `settle` shrinks re-characterises qlut2
+even before qlut2 is re-extracted. qlut2's extracted netlist is flat (its decoders' comparators are
+in it), so re-extracting it after a comparator change changes its key. Make: the regeneration and
+re-simulation checks depend on every extracted netlist, the generator scripts and the committed
+file, so a re-extracted cell re-runs them (and they name the stale cell until
+`make -j3 liberty-update` has re-characterised it).
+
+Adding cells without re-simulating the others: `liberty.tcl CORNER part.lib WORK CELL...` then
+`scripts/liberty_merge.tcl lib/sky130_cq_mv__CORNER.lib part.lib lib/sky130_cq_mv__CORNER.lib`
+(headers must match; cells stay sorted) — what the committed tt and ss files got for nsw, tgsw and
+qlut2 (below).
 
 ### Switches and qlut2: levels passed from an input
 
