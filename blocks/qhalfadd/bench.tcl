@@ -7,14 +7,19 @@
 # Band: qlut2's (cells/qlut2/cell.tcl).  Each output is read at the end of its period.
 #
 # Time per (QA, QB) pair: taken from measurement, not from the cells' stated settle times (20 us,
-# qcmp_p's worst corner; a 16-pair run at 1.25 x that was 400 us of simulated time: 8.7 min).
+# qcmp_p's bound over all corners, where at tt a pair needs ~0.6 us: the energy per evaluation in
+# reports/qlut2_vs_blut4.md would be mostly the comparators' standing current over 25 us).
 # qlut2's own tt bench (scripts/qlut2_bench.tcl, every pair under four configurations on the
 # extracted macro) writes its worst measured settle, from the input step to the last time W was
 # outside the band, to build/qlut2/sim_tt/metrics.tcl; mk/blocks.mk runs that bench first (the
 # "make:" line below).  The period here is settle_margin x that settle: the block's codes move both
 # inputs, by up to three levels, where that bench moves one input one level, and the routed nets
 # add load.  A period too short does not pass silently: every output must be in band at its end.
-# When the comparators get faster the measured settle, and with it this simulation, shrink.
+# (Seen with the faster comparators still being drawn, not committed: qlut2's bench measured 65 ns,
+# but the steps 2 -> 7 and 8 -> 13, both inputs moving, held S and CO at a wrong level for 1.3 to
+# 1.5 us at tt, so this check failed at 2 x 65 ns, and would at the stated 200 ns as well.)
+# When the comparators get faster the measured settle, and with it the period, shrink; the run time
+# hardly does (sim.tcl steps at most 1/200 of a period): 16 pairs take ~45 s now.
 # make: build/qlut2/check/sim_tt.txt
 set settle_margin 2.0
 source [file join [file dirname [info script]] .. .. compare conditions.tcl]
@@ -37,9 +42,6 @@ $qha::i invokehidden source [cq::cell_dir qlut2]/cell.tcl
 set band [$qha::i eval set band]
 interp delete $qha::i
 set cmp::period $qha::settle
-# input edge: compare/conditions.tcl's 100 ps, or a hundredth of the period if longer (sim.tcl caps
-# the time step at edge/2, so a period takes at most ~200 steps outside the edges)
-set cmp::edge [expr {max($cmp::edge, $cmp::period / 100.0)}]
 # the sum qlut2 (the one that drives S) measured on its own for reports/qlut2_vs_blut4.md
 set probes [dict create sum [dict create cell ${cq::lib}__qlut2 net S]]
 

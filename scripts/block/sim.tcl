@@ -133,7 +133,10 @@ dict for {inst consts} $instances {
         }
     }
 }
-append deck ".tran [expr {$edge / 10}] $tstop 0 [expr {$edge / 2}]\n"
+# time step at most half an edge or 1/200 of the period, whichever is longer (the PWL corners are
+# breakpoints, so the edges are resolved either way; a cap of edge/2 over a long period made
+# qhalfadd's run 8.7 min)
+append deck ".tran [expr {$edge / 10}] $tstop 0 [expr {max($edge / 2, $period / 200)}]\n"
 append deck ".control\nrun\n[join $meas \n]\n.endc\n.end\n"
 set log [cq::ngspice $work sim $deck]
 proc val {name} {
@@ -150,7 +153,7 @@ dict for {inst consts} $instances {
         dict for {o want} [expected $inst $k] {
             set got [val v_${inst}_${o}_$k]
             incr checked
-            if {$got eq "" || abs($got - $want) > $band} { lappend bad "$inst $o vector $k: [expr {$got eq "" ? "no value" : [format %.3f $got]}] V, want $want" }
+            if {$got eq "" || abs($got - $want) > $band} { lappend bad "$inst $o vector $k: [expr {$got eq "" ? "no value" : [format %.3f $got]}] V, want [format %.3g $want]" }
             set d [val d_${inst}_${o}_$k]
             if {$d ne "" && $d > $worst} { set worst $d; set worst_at "$inst $o vector $k" }
             if {$d ne "" && (![dict exists $worst_out $o] || $d > [dict get $worst_out $o])} { dict set worst_out $o $d }

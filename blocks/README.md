@@ -79,5 +79,7 @@ Library descriptions: `scripts/block/lib_cq.tcl` (template numbers only from `te
 | qhalfadd: route, DRC x2, LVS, STA, simulation, 7 damaged copies | 2 m 43 s | 4.7 min |
 | rowcells, blut4_hd and the comparison report, with their damaged copies | 2 m 17 s | 4.0 min |
 
-qhalfadd's simulation (16 pairs, 1.26 us each from qlut2's measured settle time) takes 78 s; at the
-comparators' stated 20 us per pair it took 8.7 min. The previous flow's pin access alone was 5 min.
+qhalfadd's simulation (16 pairs, 1.26 us each from qlut2's measured settle time, 100 ps input
+edges, time step at most 1/200 of a period) takes ~45 s; the earlier bench (25 us per pair from the
+comparators' stated settle time, 20 ns edges, step capped at 10 ns) took 8.7 min, and the earlier
+flow's pin access 5 min.
