@@ -168,7 +168,9 @@ proc qk::control {cell} {
                     set b [expr {$oe eq "rise" ? $zlo + 0.8 * ($zhi - $zlo) : $zlo + 0.2 * ($zhi - $zlo)}]
                     append control "meas tran xd_$m trig v(${pin}_$kk) val=[expr {($lo + $hi) / 2}] $ie=1 td=$t0 targ v(${out}_$kk) val=[expr {($zlo + $zhi) / 2}] $oe=1 td=$t0\n"
                     append control "meas tran xt_$m trig v(${out}_$kk) val=$a $oe=1 td=$t0 targ v(${out}_$kk) val=$b $oe=1 td=$t0\n"
-                    append control "meas tran xq_$m integ i(VP$kk) from=$t0 to=\$te_$g\nmeas tran xs_$m find i(VP$kk) at=\$te_$g\n"
+                    # static current: the transient's last point (a `find at=` the printed end time can
+                    # fall past the last point by rounding), printed to 7 digits as meas does
+                    append control "meas tran xq_$m integ i(VP$kk) from=$t0 to=\$te_$g\nlet xs_$m = vp$kk#branch\[length(vp$kk#branch)-1\]\nset numdgt=7\nprint xs_$m\nunset numdgt\n"
                     dict set ::qpoint($cell) $gi,$oe,$slew,$load [list $m w_$g]
                 }
             }
