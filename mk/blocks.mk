@@ -77,8 +77,11 @@ $(L)/check/block_$(1)_lvs.txt: $(BLK)/$(1)/magic/$(1).spice $(BLK)/$(1)/$(1).def
 	$$(call block_progress,$(1),lvs)
 $(L)/check/block_$(1)_sta.txt: $(BLK)/$(1)/$(1).def scripts/block/sta.tcl
 	@mkdir -p $$(@D)
+	@rm -f $(BLK)/$(1)/sta.txt
 	@CQ_ROOT=$(CURDIR) CQ_LIB=$(3) CQ_VERILOG=$(BLK)/$(1)/$(1).v CQ_TOP=$(1) CQ_SPEF=$(BLK)/$(1)/$(1).spef CQ_OUT=$(BLK)/$(1)/sta.txt \
 	  $(STA) scripts/block/sta.tcl > $(BLK)/$(1)/sta.log 2>&1; tail -1 $(BLK)/$(1)/sta.txt > $$@ 2>/dev/null || echo "FAIL sta stopped: $(BLK)/$(1)/sta.log" > $$@
+	@# an OpenSTA error (e.g. a corner's Liberty without a cell the block uses) fails the check
+	@if grep -q '^Error' $(BLK)/$(1)/sta.log; then echo "FAIL $$$$(grep -m1 '^Error' $(BLK)/$(1)/sta.log | cut -c1-150) ($(BLK)/$(1)/sta.log)" > $$@; fi
 	$$(call block_progress,$(1),sta)
 
 # a bench's "# make: FILE..." line names results of other rules it reads (qhalfadd: qlut2's measured settle)
@@ -137,6 +140,7 @@ $(D)/block_$(1)_sta_spef_net/result.txt: $(BLK)/$(1)/$(1).def scripts/block/sta.
 	@mkdir -p $$(@D)
 	@awk '/^\*D_NET /{inn=1; buf=""; drv=0} inn{buf=buf $$$$0 "\n"; if ($$$$0 ~ /^\*I .* O/) drv=1; if ($$$$0 ~ /^\*END/) {inn=0; if (drv && !done) done=1; else printf "%s", buf}; next} {print}' \
 	  $(BLK)/$(1)/$(1).spef > $$(@D)/$(1).spef
+	@rm -f $$(@D)/sta.txt
 	@CQ_ROOT=$(CURDIR) CQ_LIB=$(3) CQ_VERILOG=$(BLK)/$(1)/$(1).v CQ_TOP=$(1) CQ_SPEF=$$(@D)/$(1).spef CQ_OUT=$$(@D)/sta.txt \
 	  $(STA) scripts/block/sta.tcl > $$(@D)/sta.log 2>&1; tail -1 $$(@D)/sta.txt > $$(@D)/check.txt 2>/dev/null || echo "ERROR sta stopped (not a caught damage): $$(@D)/sta.log" > $$(@D)/check.txt
 	@$$(call caught,$$(@D)/check.txt,$$@)

@@ -35,13 +35,18 @@ if {[llength $missing] || ![regexp {Found \d+ unannotated} $ann]} {
 }
 set worst {}
 foreach k $corners {
-    set paths [find_timing_paths -corner $k -path_delay max -unconstrained -sort_by_slack]
+    # the latest-arriving endpoint (unconstrained paths have no slack to sort by: one path per
+    # endpoint, the largest arrival)
+    set paths [find_timing_paths -corner $k -path_delay max -unconstrained -group_path_count 100000 -endpoint_path_count 1]
     if {![llength $paths]} { puts $out "FAIL no timed path at $k"; close $out; exit 0 }
     set p [lindex $paths 0]
+    foreach q $paths {
+        if {[get_property [lindex [get_property $q points] end] arrival] > [get_property [lindex [get_property $p points] end] arrival]} { set p $q }
+    }
     set arr [format %.3f [get_property [lindex [get_property $p points] end] arrival]]
     puts $out "corner $k: worst arrival $arr ns, [get_full_name [get_property $p startpoint]] -> [get_full_name [get_property $p endpoint]]"
     lappend worst "$k $arr ns"
-    report_checks -corner $k -unconstrained -path_delay max -fields {slew cap} -digits 3 > $::env(CQ_OUT).$k
+    report_checks -corner $k -unconstrained -path_delay max -to [get_property $p endpoint] -fields {slew cap} -digits 3 > $::env(CQ_OUT).$k
 }
 puts $out "PASS worst path [join $worst {, }] (SPEF annotated)"
 close $out

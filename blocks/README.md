@@ -51,7 +51,7 @@ Library descriptions: `scripts/block/lib_cq.tcl` (template numbers only from `te
 | drc_klayout | DEF merged with the cells' GDS by KLayout (`scripts/block/def2gds.py`, as ORFS's def2stream), the kit's deck with feol, beol, offgrid | `drc_stub_klayout`: a 0.15 um met2 stub added to the DEF (met2 minimum area) |
 | drc_magic | Magic drc(full) on the flattened merged GDS | `drc_stub_magic` (same stub), `drc_no_taps_magic`: the taps removed (nwell.4, LU.2, LU.3) |
 | lvs | Magic's hierarchical extraction against `write_verilog -include_pwr_gnd` over the cells' CDL (subcells' CDL included), netgen: unique match, every cell and the block | `lvs_open`: one net's routing removed from the DEF |
-| sta | OpenSTA at tt and ss with the SPEF; every signal net annotated | `sta_spef_net`: one net's parasitics removed from the SPEF |
+| sta | OpenSTA at tt and ss with the SPEF; every signal net annotated and every netlist net a `*D_NET` of the SPEF (nets driven by cells without timing arcs); the latest-arriving endpoint per corner; any OpenSTA error (e.g. a corner's Liberty without a cell the block uses) fails | `sta_spef_net`: one net's parasitics removed from the SPEF |
 | sim (blocks with `bench.tcl`) | ngspice on the extraction with parasitic C, every output against its expected level; energy of the supply and every constant (configuration) source; a bench's `probes` measure one instance alone (0 V ammeters on its supply and configuration pins) | `sim_open`: one net's routing removed (the same damaged extraction as `lvs_open`) |
 | compare report | `compare/report.tcl` writes `build/blocks/qlut2_vs_blut4.md` (`make compare-report`: `reports/`); PASS when both sides have simulated numbers | `compare_report_pending`: the quaternary side's results absent |
 
