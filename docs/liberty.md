@@ -210,6 +210,26 @@ a full regeneration does not fit in CI, which is why make test regenerates the s
 sizing loop resized qcmp_i and qcmp_p, `liberty-update` with the block cache re-simulated only
 qcmp_i, qcmp_p, qdec, qdec_dcvs and dcvs_dec2to4 (its extraction had moved a last digit).
 
+### The pass cells (nsw, tgsw, qlut2)
+
+Measured the same way (one core, `OMP_NUM_THREADS=1`, load 8–10 from other sessions):
+
+| run | wall time | notes |
+|---|---|---|
+| nsw + tgsw, one corner | 3–5 s | 4 timing groups, windows 10–20 ns |
+| qlut2, tt | 59 min (3527 s), 3.5 GB resident | QA/QB groups 1.5–2 min each (windows 2 µs: qcmp_p's rise), the 16 Cij groups 1.5–4 min each (windows 10 ns; the cost is the ~600 devices of five qlut2 instances per transient, not the window), capacitance + leakage 1.8 min |
+| qlut2, ss | about 62 min | QA/QB windows 20 µs, Cij 20 ns |
+| make test subset, nsw + tgsw + qlut2 (qlut2: pins, capacitance, leakage) | +1.8 min | |
+| make test re-simulation, qlut2's picked arc (C13 → W at tt) | ~1.5 min per corner | |
+| damage, four halved delays (inv_1, nsw, tgsw, qlut2) re-simulated | 1 min 50 s | |
+| OpenSTA pass-cell path, five corners | 5 s | |
+
+So qlut2 adds about an hour per corner, most of it in the 16 configuration arcs; the faster
+comparators will shrink the QA/QB part (their windows follow the probe and `settle`), not the Cij
+part. What would: fewer than five instances per transient (one per load is the grid), or measuring
+the 16 configuration arcs as one representative — which the library does not do (each pin's own
+path and wiring is measured).
+
 **Open:** lib/sky130_cq_mv__ff.lib and __fs.lib hold the 16 cells without the macros qdec and
 qdec_dcvs (generated with this generator for the current cells; the macros' 20–40 minutes per
 corner did not fit in the session). `make -j3 liberty-update-ff liberty-update-fs` adds them
