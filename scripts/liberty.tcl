@@ -393,7 +393,10 @@ foreach cell $cells {
     foreach p $probes($cell) {
         lassign $p key o edge pin
         if {![dict exists $m $key]} {
-            puts stderr "error: $cell at $corner: output $o did not $edge past [expr {$edge eq "rise" ? 80 : 20}] % within [expr {$probe_window * 1e6}] us of a step on $pin (probe $key, $work/char_$corner.log): cannot characterise; $out left untouched"
+            # the pass cells' probe lasts 10x their settle time (scripts/liberty_qkinds.tcl)
+            set pw [expr {[info exists qgroups($cell)] ? [qk::probe_window $cell] : $probe_window}]
+            set why [expr {[info exists qgroups($cell)] ? " (10x the settle time of cells/$cell/cell.tcl or its subcells': too small for this netlist?)" : ""}]
+            puts stderr "error: $cell at $corner: output $o did not $edge past [expr {$edge eq "rise" ? 80 : 20}] % within [expr {$pw * 1e6}] us$why of a step on $pin (probe $key, $work/char_$corner.log): cannot characterise; $out left untouched"
             exit 1
         }
     }
