@@ -225,10 +225,10 @@ comparators: reports/comparators.md
 reports/comparators.md $(CMP_CHECKS) &: $(foreach c,$(COMPARATORS),$(B)/$(c)/cell.pex.spice $(call src,$(c)).cdl) scripts/comparators.tcl scripts/plot.tcl
 	@$(TCLSH) scripts/comparators.tcl -work $(B)/comparators -checks '$(B)/%1$$s/check/threshold_%2$$s.txt' \
 	   -report reports/comparators.md -plot $(abspath $(B))/comparators/transfer.png
-# planted fault: qcmp_n's upper diode cut off VPWR (its li1 drain/gate strap removed) in a copy:
+# planted fault: qcmp_n's diode MD1 cut off VPWR (its li1 drain/gate strap removed) in a copy:
 # both the threshold test and LVS against the intact CDL must fail
 $(D)/qcmp_n_diode_open/$(LIB)__qcmp_n.mag: $(call src,qcmp_n).mag
-	@$(TCLSH) scripts/damage.tcl $< $@ remove locali 916 51 950 831
+	@$(TCLSH) scripts/damage.tcl $< $@ remove locali 1204 51 1238 831
 $(D)/qcmp_n_diode_open_threshold/result.txt: $(D)/qcmp_n_diode_open/$(LIB)__qcmp_n.mag $(foreach c,$(COMPARATORS),$(B)/$(c)/cell.pex.spice)
 	@mkdir -p $(@D)
 	@CQ_MAG=$(abspath $<) CQ_MODE=pex CQ_OUT=$(abspath $(@D))/pex/qcmp_n.spice $(MAGIC) scripts/magic/extract.tcl >/dev/null 2>&1

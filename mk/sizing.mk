@@ -30,10 +30,10 @@ $(D)/sizing_geometry_moved/result.txt: tests/cases/sizing_geometry_moved.tcl $(w
 	@$(TCLSH) scripts/size_test.tcl geometry tests/cases/sizing_geometry_moved.tcl $(@D)/work $(@D)/check.txt > $(@D)/log 2>&1 || true
 	@$(call caught,$(@D)/check.txt,$@)
 reports/comparators.md: $(wildcard reports/sizing/*.md)
-# what would make the slow comparators fast (a capacitor on the shifted supply node, netlist only)
+# what made the comparators fast: leaky rail, leaky rail + capacitor, biased rail (drawn)
 .PHONY: size-speed
 size-speed: reports/sizing/speed.md
-reports/sizing/speed.md: scripts/size_speed.tcl scripts/size_sim.tcl $(foreach c,qcmp_n qcmp_p,$(B)/$(c)/cell.pex.spice)
+reports/sizing/speed.md: scripts/size_speed.tcl scripts/size_sim.tcl scripts/comparator_history.tcl tests/cases/qcmp_n_leaky_rail.cdl tests/cases/qcmp_p_leaky_rail.cdl $(foreach c,qcmp_n qcmp_p,$(B)/$(c)/cell.pex.spice)
 	@CQ_SIZE_JOBS=3 $(TCLSH) scripts/size_speed.tcl $@ $(B)/sizing/speed
 # damaged copies of the short runs: a swapped expectation (the table is read), and a copy whose .mag
 # changed although nothing was kept (the files are compared)

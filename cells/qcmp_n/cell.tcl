@@ -2,4 +2,4 @@
 set kind    quaternary
 set inputs  {A}
 set outputs {Y}
-set settle  4000.0  ;# ns: a one-level step down to 0 resolves in ~0.1 us at tt, longer at ss (body effect on the shifted first-stage pfet; reports/comparators.md)
+set settle  100.0  ;# ns: a one-level step resolves in under 8 ns at every corner (MOS capacitor on x2; reports/sizing/speed.md)

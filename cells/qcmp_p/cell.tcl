@@ -2,4 +2,4 @@
 set kind    quaternary
 set inputs  {A}
 set outputs {Y}
-set settle  20000.0  ;# ns: a one-level step into 3.3 V resolves in ~0.9 us at tt and several us at ss (body effect on the lifted first-stage nfet; reports/comparators.md)
+set settle  300.0  ;# ns: a one-level step resolves in under 70 ns at every corner (bias current in the lifting diode; reports/sizing/speed.md)

@@ -2,7 +2,7 @@
 set kind    quaternary
 set inputs  {Q}
 set outputs {Q0 Q1 Q2 Q3 Q0_N Q1_N Q2_N Q3_N}
-set settle  20000.0  ;# ns: as qcmp_p (cells/qcmp_p/cell.tcl), the slowest comparator
+set settle  300.0  ;# ns: as qcmp_p (cells/qcmp_p/cell.tcl), the slowest comparator
 # a macro: a row of library cells with its own taps (VPB/VNB tied inside: VPWR and VGND pins only)
 set macro   1
 # drawn by scripts/decoder_layout.tcl: instance:cell in row order, nets as instance.pin, pin labels

@@ -9,7 +9,7 @@ set outputs {W}
 set macro   1
 # W must be within +-band V of its level from the stated settle time after an input step on; the
 # settle time is not set here: the bench takes the largest 'settle' of the cells the CDL uses
-# (qdec / qcmp_p: 20 us)
+# (qdec / qcmp_p: 300 ns)
 set band    0.15
 # Liberty (scripts/liberty_qkinds.tcl): the select step, as level indices, that the arcs QA->W and
 # QB->W are timed for: 2.2 <-> 3.3 V, qcmp_p's decision, the decoders' slowest step at every corner

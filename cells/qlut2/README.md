@@ -45,7 +45,7 @@ tgsw D strips (li1, free of metal above them except where a met3 trunk passes).
   (QA + QB) mod 4; asymmetric (QA - QB) mod 4; constant 2.2 V; random, seed 20261216), one instance
   per configuration in one ngspice session, 10 fF on W. The same vectors run through the Verilog model
   in Icarus; each (pair, configuration) is compared. **Band: W within +-0.15 V of its level at every
-  time point from T after the input step to the end of the step, T = 20 us** (the largest `settle`
+  time point from T after the input step to the end of the step, T = 300 ns** (the largest `settle`
   of the cells the CDL uses: qcmp_p and qdec). Measured worst settle (reports/qlut2.md) is far
   below it.
 - `bad_config`: a configuration with a level code 5 stops the bench before ngspice, naming the file.
