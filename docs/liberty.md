@@ -117,6 +117,10 @@ What Liberty cannot say about them (OpenSTA times the arcs above, nothing more):
   when the comparators do;
 - reduced swing (nsw passes ~2.1 V for 2.2 and 3.3 V): a downstream comparator reads the level, not a
   Liberty threshold.
+- and one limit of the grid, not of Liberty: after a select step W moves slowly (it follows the
+  decoder's output through a transmission gate: 3.5 ns 20–80 % at tt into qcmp_i in
+  tests/cases/sta_qpaths.v), beyond the 1 ns top of the slew axis; OpenSTA extrapolates the next
+  cell's table without a warning.
 
 ## Quaternary pins
 
