@@ -72,12 +72,13 @@ Library descriptions: `scripts/block/lib_cq.tcl` (template numbers only from `te
   damaged copy under `make -j`) got each other's netlists. `scripts/block/magic.tcl` now keeps them
   in its own output folder (`path search` and `extract path`).
 
-## Cost in make test (measured, 8-core machine shared with other jobs, `make -j2`)
+## Cost in make test (measured, 8-core machine shared with other jobs, load 8-12, `make -j2`)
 
 | part | wall | CPU |
 |---|---|---|
-| qhalfadd: route, DRC x2, LVS, STA, simulation, 7 damaged copies | 2 m 43 s | 4.7 min |
-| rowcells, blut4_hd and the comparison report, with their damaged copies | 2 m 17 s | 4.0 min |
+| qhalfadd alone: route, DRC x2, LVS, STA, simulation, 7 damaged copies (qlut2's tt bench already run) | 1 m 45 s | 3.7 min |
+| all three blocks and the comparison report, with their damaged copies, from nothing | 2 m 56 s | 6.7 min |
+| whole `make test -j2` on a fresh clone of 1f5a20e (295 passed, 2 failed: Liberty, pending lib/ update) | 32 min | 61 min |
 
 qhalfadd's simulation (16 pairs, 1.26 us each from qlut2's measured settle time, 100 ps input
 edges, time step at most 1/200 of a period) takes ~45 s; the earlier bench (25 us per pair from the
