@@ -6,20 +6,20 @@
 # Configuration levels 1.1 and 2.2 V are the block pins L1 and L2 (ideal sources here).
 # Band: qlut2's (cells/qlut2/cell.tcl).  Each output is read at the end of its period.
 #
-# Time per (QA, QB) pair: taken from measurement, not from the cells' stated settle times (20 us,
-# qcmp_p's bound over all corners, where at tt a pair needs ~0.6 us: the energy per evaluation in
-# reports/qlut2_vs_blut4.md would be mostly the comparators' standing current over 25 us).
+# Time per (QA, QB) pair: taken from measurement, not from the cells' stated settle times (bounds
+# over all corners: 20 us before the comparators were reworked, 300 ns after; at tt a pair needed
+# ~0.6 us before and ~20 ns after, and the energy per evaluation in reports/qlut2_vs_blut4.md
+# would otherwise be mostly the comparators' standing current over the stated time).
 # qlut2's own tt bench (scripts/qlut2_bench.tcl, every pair under four configurations on the
 # extracted macro) writes its worst measured settle, from the input step to the last time W was
 # outside the band, to build/qlut2/sim_tt/metrics.tcl; mk/blocks.mk runs that bench first (the
 # "make:" line below).  The period here is settle_margin x that settle: the block's codes move both
 # inputs, by up to three levels, where that bench moves one input one level, and the routed nets
 # add load.  A period too short does not pass silently: every output must be in band at its end.
-# (Seen with the faster comparators still being drawn, not committed: qlut2's bench measured 65 ns,
-# but the steps 2 -> 7 and 8 -> 13, both inputs moving, held S and CO at a wrong level for 1.3 to
-# 1.5 us at tt, so this check failed at 2 x 65 ns, and would at the stated 200 ns as well.)
-# When the comparators get faster the measured settle, and with it the period, shrink; the run time
-# hardly does (sim.tcl steps at most 1/200 of a period): 16 pairs take ~45 s now.
+# (Seen with an intermediate, uncommitted comparator version: qlut2's bench measured 65 ns, but the
+# steps 2 -> 7 and 8 -> 13, both inputs moving, held S and CO at a wrong level for 1.3 to 1.5 us,
+# and this check failed.)  The run time hardly depends on the period (sim.tcl steps at most 1/200
+# of a period): 16 pairs take about 45 s.
 # make: build/qlut2/check/sim_tt.txt
 set settle_margin 2.0
 source [file join [file dirname [info script]] .. .. compare conditions.tcl]

@@ -13,13 +13,13 @@ sum's two bits).
 |---|---|---|
 | devices | thick oxide (g5v0d10v5, L >= 0.5 um) | sky130_fd_sc_hd (1.8 V core devices, L 0.15 um) |
 | supply | 3.3 V (levels 0, 1.1, 2.2, 3.3 V) | 1.8 V |
-| cell area (um^2) | 457.1 (112.320 x 4.070 um macro) | 262.8 (2 x 131.4, five mux4 each) |
-| worst delay, input step to output mid-level (ns) | 633.8 | 1.26 |
-| time per evaluation simulated (ns) | 1260 | 10 |
-| energy per evaluation at that rate (fJ) | 41249 | 353.0 |
+| cell area (um^2) | 507.9 (124.800 x 4.070 um macro) | 262.8 (2 x 131.4, five mux4 each) |
+| worst delay, input step to output mid-level (ns) | 20.1 | 1.26 |
+| time per evaluation simulated (ns) | 39 | 10 |
+| energy per evaluation at that rate (fJ) | 5294 | 353.0 |
 | input edge (ns) | 0.1 | 0.1 |
-| settled power: average over the last fifth of each evaluation (uW) | 24.42 | 0.0806 |
-| energy above the settled power: energy - settled power x time per evaluation (fJ) | 10484 | 352.2 |
+| settled power: average over the last fifth of each evaluation (uW) | 95.30 | 0.0806 |
+| energy above the settled power: energy - settled power x time per evaluation (fJ) | 1542 | 352.2 |
 
 **Voltage and energy.** Charging a capacitance C to V from a supply at V costs C V^2. At 3.3 V instead of
 1.8 V every node the qlut2 swings to the rail costs (3.3/1.8)^2 = 3.36 times the energy of the same
@@ -28,14 +28,11 @@ are larger, so carry more gate and junction capacitance, than the hd cells' 0.15
 qlut2's output moves between levels 1.1 V apart, drawn from the 1.1 / 2.2 / 3.3 V configuration
 sources, but its decoders' comparators swing to 3.3 V.)
 
-Measured: the qlut2's energy above its settled power is 29.8 times the two LUT4s' energy per
+Measured: the qlut2's energy above its settled power is 4.4 times the two LUT4s' energy per
 evaluation. The supply voltage accounts for a factor 3.36 of that; the remaining factor
-8.9 is the larger capacitance (thick-oxide devices, a 112.320 um macro's wiring) and the
-extra current its ratioed comparators draw while they move between states (they take
-634 ns to do so). Beyond that the comparators draw current in every state:
-24.4 uW settled, which at the time per evaluation the qlut2 needs today
-(1260 ns, set from its measured settle time in blocks/qhalfadd/bench.tcl) is 75 % of its energy per
-evaluation; the LUT4s' settled power is leakage. The worst delay is 502 times the LUT4s'. The
-comparators are the library's known speed defect (README): these qlut2 numbers describe the
-current comparators, not the LUT structure, and shrink with them (time per evaluation, settled
-energy per evaluation).
+1.3 is the larger capacitance (thick-oxide devices, a 124.800 um macro's wiring) and the
+extra current its comparators draw while they move between states (the output takes up to
+20 ns). Beyond that the comparators draw a standing current in every state:
+95.3 uW settled, which at the time per evaluation simulated
+(39 ns, from qlut2's measured settle time, blocks/qhalfadd/bench.tcl) is 71 % of its energy per
+evaluation; the LUT4s' settled power is leakage. The qlut2's worst delay is 16 times the LUT4s'.
