@@ -14,8 +14,8 @@ QLUT2_DEPS    := scripts/qlut2_bench.tcl scripts/qlut2_config.tcl scripts/cells.
 .PHONY: qlut2-layout qlut2-report
 
 ifneq ($(wildcard cells/qlut2/$(LIB)__qlut2.mag),)
-# the extraction flattens the subcells: a changed subcell layout re-extracts the macro
-$(B)/qlut2/cell.lvs.spice $(B)/qlut2/cell.pex.spice: $(filter-out cells/qlut2/%,$(wildcard cells/*/*.mag))
+# the extraction and the GDS flatten the subcells: a changed subcell layout remakes them
+$(B)/qlut2/cell.lvs.spice $(B)/qlut2/cell.pex.spice $(B)/qlut2/cell.gds $(B)/qlut2/cell.lef: $(filter-out cells/qlut2/%,$(wildcard cells/*/*.mag))
 define qlut2_sim
 $(B)/qlut2/check/sim_$(1).txt: $(B)/qlut2/cell.pex.spice $(call src,qlut2).v $(call src,qlut2).cdl cells/qlut2/cell.tcl $(QLUT2_DEPS) $(2)
 	@mkdir -p $$(@D)

@@ -4,7 +4,7 @@
 #   One ngspice session: one instance of the cell per configuration (each with its own supply, so
 #   energies separate), QA and QB shared; configuration pins held by ideal DC sources at their levels.
 #   QA, QB step through the 16 pairs in reflected Gray order (one input moves one level per step;
-#   the first pair starts from the operating point), ramps 120 ps full swing, one step every
+#   the first pair starts from the operating point), then through steps where both move, ramps 120 ps full swing, one step every
 #   'period' = 1.25 x the stated settle time T.
 #   Check per step and configuration: the model's level for W, and W inside level +- band at every
 #   time point from T after the input step to the end of the step (so W settled within T and stayed).
@@ -67,7 +67,11 @@ set period [expr {1.25 * $T}]
 set ramp [expr {72e-12 / 0.6}]
 
 # ---- vectors and the model ---------------------------------------------------------------------
-set pairs [cq::gray 4 2]             ;# code = 4 QA + QB
+# code = 4 QA + QB: the 16 pairs in Gray order (one input moves one level), then steps where both
+# inputs move at once, jumps of up to three levels included (30 03 21 10 32 01 23 12 33 00): the two
+# decoders then switch together, which one-input steps never exercise
+set pairs [concat [cq::gray 4 2] {3 9 4 14 1 11 6 15 0}]
+set nsteps [llength $pairs]
 set ins [dict get $info inputs]      ;# QA QB C00 .. C33
 set vectors {}
 foreach t $tables {
@@ -111,7 +115,7 @@ set deck [cq::deck_head "$sub at $corner: all 16 (QA, QB) pairs under [llength $
 foreach inp {QA QB} k {0 1} {
     set lv [lmap p $pairs {expr {($k == 0 ? $p / 4 : $p % 4) * $vdd / 3}}]
     set pwl "0 [lindex $lv 0]"
-    for {set s 1} {$s < 16} {incr s} {
+    for {set s 1} {$s < $nsteps} {incr s} {
         set t0 [expr {$s * $period}]
         append pwl " $t0 [lindex $lv [expr {$s-1}]] [expr {$t0 + $ramp}] [lindex $lv $s]"
     }
@@ -136,7 +140,7 @@ foreach t $tables {
     } }
     incr n
 }
-set tstop [expr {16 * $period}]
+set tstop [expr {$nsteps * $period}]
 set vecs [concat [lmap k [lsearch -all $tables *] {string cat v(w$k)}] [lmap k [lsearch -all $tables *] {string cat i(vp$k)}]]
 append deck ".tran [expr {$period / 100}] $tstop 0 [expr {$period / 100}]\n"
 append deck ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata [file normalize $work]/w.txt [join $vecs { }]\n.endc\n.end\n"
@@ -158,7 +162,7 @@ set nc [llength $tables]
 set bad {}; set worst 0.0; set worst_at ""
 foreach l {0 1 2 3} { set lerr($l) 0.0 }
 set energy {}
-for {set s 0} {$s < 16} {incr s} {
+for {set s 0} {$s < $nsteps} {incr s} {
     set ts [expr {$s * $period}]; set tc [expr {$ts + $T}]; set te [expr {($s + 1) * $period}]
     for {set c 0} {$c < $nc} {incr c} { set last($c) $ts; set inband($c) 1; set vend($c) ""; set q($c) 0.0 }
     set tprev ""
@@ -168,7 +172,7 @@ for {set s 0} {$s < 16} {incr s} {
         if {$t < $ts} continue
         if {$t > $te} break
         for {set c 0} {$c < $nc} {incr c} {
-            set want [expr {[lindex $expected [expr {$c * 16 + $s}]] * $vdd / 3}]
+            set want [expr {[lindex $expected [expr {$c * $nsteps + $s}]] * $vdd / 3}]
             set w [lindex $v [expr {1 + $c}]]
             if {abs($w - $want) > $band} {
                 set last($c) $t
@@ -186,7 +190,7 @@ for {set s 0} {$s < 16} {incr s} {
         set tprev $t
     }
     for {set c 0} {$c < $nc} {incr c} {
-        set code [lindex $expected [expr {$c * 16 + $s}]]
+        set code [lindex $expected [expr {$c * $nsteps + $s}]]
         set want [expr {$code * $vdd / 3}]
         set p [lindex $pairs $s]
         set tag "[file rootname [file tail [lindex $cfgs $c]]] QA=[expr {$p/4}] QB=[expr {$p%4}]"
@@ -206,7 +210,7 @@ for {set s 0} {$s < 16} {incr s} {
 set metrics [list delay $worst delay_at $worst_at T $T period $period band $band devices $ndev \
     err0 $lerr(0) err1 $lerr(1) err2 $lerr(2) err3 $lerr(3) \
     supply_energy [expr {[tcl::mathop::+ {*}$energy] / [llength $energy]}] configs [llength $cfgs] simsec $simsec]
-set detail [format "%d pairs x %d configurations; worst settle %.2f us (%s); stated %.1f us (%s), band +-%.2f V" \
-    16 $nc [expr {$worst*1e6}] $worst_at [expr {$T*1e6}] $slowest $band]
-if {[llength $bad]} { finish FAIL "[llength $bad] of [expr {16*$nc}] disagree: [lindex $bad 0]" $metrics }
+set detail [format "16 pairs and %d two-input steps x %d configurations; worst settle %.2f us (%s); stated %.1f us (%s), band +-%.2f V" \
+    [expr {$nsteps - 16}] $nc [expr {$worst*1e6}] $worst_at [expr {$T*1e6}] $slowest $band]
+if {[llength $bad]} { finish FAIL "[llength $bad] of [expr {$nsteps*$nc}] disagree: [lindex $bad 0]" $metrics }
 finish PASS "model agrees: $detail" $metrics

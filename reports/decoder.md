@@ -10,9 +10,9 @@ every output, each level held for the decoders' settle window (cell.tcl; the com
 - **energy per decode**: VPWR energy of a step averaged over the 16 steps, self-steps included,
   at one decode per window; in brackets the share of VDD x window x mean static current (a switching
   event of a binary-half cell is under 1 pJ, table further down).
-- **static current**: VPWR current at each level from a DC sweep of Q (at the end of a 20 us window
-  the transient current is still settling: the comparators' diode nodes have slow tails); mean of the
-  four levels, max in brackets.
+- **static current**: VPWR current at each level from a DC sweep of Q (the bias currents of qcmp_n and
+  qcmp_p, and the ratioed qcmp_i and restoring stages at intermediate levels); mean of the four levels,
+  max in brackets.
 - **decode**: every settled output within 10 % of the rail that (Q == k) asks for, at all 17 points.
 
 Both decoders use the same comparators (qcmp_n, qcmp_i, qcmp_p: thermometer code t1 t2 t3).
@@ -24,18 +24,18 @@ code), b1 = t2, one-hot from dcvs_dec2to4(A1 = b1, A0 = b0); inverters give t1_N
 
 | corner | window | worst delay qdec | worst delay qdec_dcvs | energy/decode qdec | energy/decode dcvs | static qdec | static dcvs | decode qdec | decode dcvs |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 20 us | 523.8 ns (0->3 Q3_N) | 549.7 ns (0->3 Q3_N) | 190.08 pJ (77 % static) | 194.16 pJ (76 % static) | 2.22 uA (2.85) | 2.22 uA (2.85) | ok | ok |
-| ss | 20 us | 3902.8 ns (0->3 Q3) | 3954.2 ns (0->3 Q3_N) | 171.88 pJ (63 % static) | 189.80 pJ (57 % static) | 1.64 uA (2.59) | 1.64 uA (2.59) | ok | ok |
-| ff | 20 us | 98.8 ns (0->3 Q3) | 100.3 ns (1->3 Q3_N) | 230.99 pJ (84 % static) | 233.33 pJ (83 % static) | 2.93 uA (4.63) | 2.93 uA (4.63) | ok | ok |
-| sf | 20 us | not decoded in the window (8 output edges) | not decoded in the window (5 output edges) | 357.87 pJ (46 % static) | 501.93 pJ (33 % static) | 2.48 uA (4.99) | 2.48 uA (4.99) | **20 faults**: step 6 (level 3): Q2 = 3.300 V | **17 faults**: step 6 (level 3): Q2 = 3.300 V |
-| fs | 20 us | 329.6 ns (2->0 Q0_N) | 343.5 ns (3->0 Q0_N) | 198.09 pJ (80 % static) | 199.62 pJ (80 % static) | 2.42 uA (5.50) | 2.42 uA (5.50) | ok | ok |
+| tt | 0.3 us | 17.3 ns (0->3 Q3) | 19.1 ns (0->3 Q3_N) | 14.80 pJ (96 % static) | 16.13 pJ (88 % static) | 14.41 uA (16.08) | 14.41 uA (16.08) | ok | ok |
+| ss | 0.3 us | 60.2 ns (0->3 Q3) | 62.8 ns (0->3 Q3_N) | 12.05 pJ (96 % static) | 13.42 pJ (86 % static) | 11.68 uA (13.69) | 11.68 uA (13.69) | ok | ok |
+| ff | 0.3 us | 8.2 ns (0->3 Q3) | 9.6 ns (0->3 Q3_N) | 18.05 pJ (97 % static) | 19.42 pJ (90 % static) | 17.67 uA (18.71) | 17.67 uA (18.72) | ok | ok |
+| sf | 0.3 us | 18.8 ns (0->3 Q3) | 20.7 ns (0->3 Q3_N) | 14.52 pJ (96 % static) | 15.95 pJ (87 % static) | 14.07 uA (17.08) | 14.07 uA (17.08) | ok | ok |
+| fs | 0.3 us | 17.4 ns (0->3 Q3) | 19.3 ns (0->3 Q3_N) | 15.64 pJ (97 % static) | 16.97 pJ (89 % static) | 15.26 uA (17.58) | 15.26 uA (17.58) | ok | ok |
 
 ## Area and devices
 
 | cell | width | area | transistors (extracted) | taps |
 |---|---|---|---|---|
-| qdec | 32.64 um | 132.8 um2 | 36 | 3 |
-| qdec_dcvs | 64.32 um | 261.8 um2 | 84 | 4 |
+| qdec | 38.88 um | 158.2 um2 | 36 | 3 |
+| qdec_dcvs | 72.00 um | 293.0 um2 | 84 | 5 |
 
 ## The binary halves alone (per-cell PEX benches, 10 fF, `make test`)
 
@@ -72,20 +72,18 @@ At every corner (sf, fs and ss included) the tree pulls the node to well under b
 
 ## Where DCVS wins and where it loses
 
-- Delay: qdec_dcvs is faster at no corner (ratio dcvs/static: tt=1.05, ss=1.01, ff=1.02, sf=n/a, fs=1.04; n/a: not decoded in the window).
+- Delay: qdec_dcvs is faster at no corner (ratio dcvs/static: tt=1.1, ss=1.04, ff=1.18, sf=1.1, fs=1.11; n/a: not decoded in the window).
   The worst decode is set by the comparators (hundreds of ns to microseconds), not by the binary half:
   the binary-half cells alone switch in 0.1-1.2 ns (table above; the DCVS cells are the slower ones,
   their latches fall in ~0.9-1.1 ns at tt), so the logic style moves the decoder's delay by a few
   per cent at most until the comparators are sped up.
-- At sf neither decoder settles level 3 inside the window (the same comparator, qcmp_p, in both:
-  its step into 3.3 V takes longer than 20 us there), so that corner's delay is not a decode delay.
-- Energy per decode: qdec_dcvs uses less at no corner (ratio dcvs/static: tt=1.02, ss=1.10, ff=1.01, sf=1.40, fs=1.01).
+- Energy per decode: qdec_dcvs uses less at no corner (ratio dcvs/static: tt=1.09, ss=1.11, ff=1.08, sf=1.10, fs=1.09).
   At one decode per 20 us the comparators' static current is most of it and the rest is their slow
   settling after a step, which the binary half's input loads shift; per switching event the DCVS
   cells take 190-590 fJ against 27-72 fJ for nand2/nor2/inv_1 (table above), a few pJ per decode at most.
 - Static current: it is the comparators' (the binary halves are complementary or latched and
   only leak): the two decoders differ by at most 0.0 % at any corner. Neither style wins.
-- Area and devices: DCVS loses: 64.32 um against 32.64 um of row (x1.97), 84 against 36 transistors: every
+- Area and devices: DCVS loses: 72.00 um against 38.88 um of row (x1.85), 84 against 36 transistors: every
   DCVS gate takes both input polarities, has a latch and buffered true and complement outputs, and the
   macro needs inverters for t1_N..t3_N and a fourth tap.
 - Where DCVS wins: structure, not these numbers: each output pair (Qk, Qk_N) comes from one latch at the
