@@ -42,7 +42,8 @@ foreach {cell ref} $comparators {
     }
 }
 # every distinct device size of the comparators' schematics, for the Vth table
-set sizes {}
+# (the minimum sizes are always measured: the first-order columns use them)
+set sizes {{n 0.42 0.5} {p 0.42 0.5}}
 foreach {cell ref} $comparators {
     foreach {- type w l} [regexp -all -inline -line {sky130_fd_pr__([np])fet_g5v0d10v5\s+w=([0-9.]+)\s+l=([0-9.]+)} \
                               [slurp [cq::cell_dir $cell]/[cq::libcell $cell].cdl]] {
@@ -291,7 +292,8 @@ if {[llength $corners] > 1} {
         append r "qcmp_i is a plain ratioed inverter: its threshold moves one way at sf (fast nfet, slow pfet) and the other way at fs, and nothing in it tracks that, so sizing can only centre the spread. "
         append r "An untested idea for a variant that would do better: give it the self-reference the others have (a diode-connected device in each of its supply paths, so its shifted rails follow the device corners), at the cost of speed. "
     }
-    append r "The loop's logs above are for the sizes it was run on; the bias-current topology of qcmp_n and qcmp_p (see Topology) was drawn by hand after them, so their final rows may describe the earlier two-diode cells: the threshold table above is the current one. How the speed problem was found and what each remedy did: \[reports/sizing/speed.md\](sizing/speed.md) (`make size-speed`).\n"
+    append r "qcmp_n and qcmp_p were redrawn by hand with the bias-current topology (see Topology) and then sized by the loop again: their logs start from the hand-drawn sizes. "
+    append r "How the speed problem was found and what each remedy did: \[reports/sizing/speed.md\](sizing/speed.md) (`make size-speed`).\n"
 }
 spit [dict get $opts -report] $r
 puts "report   [dict get $opts -report]"

@@ -11,11 +11,11 @@ set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.te
 set env(CQ_EXTRA_PATH) [file normalize $gen]
 set env(CQ_MAG) $mag
 set env(CQ_OUT) [file normalize $gen/drc.txt]
-catch {exec {*}$magic $cq_root/scripts/magic/drc.tcl > $gen/drc.log 2>&1}
+catch {exec {*}$magic $cq_root/scripts/magic/drc.tcl > $gen/drc.log 2>@1}
 set env(CQ_MODE) lvs
 set env(CQ_OUT) [file normalize $gen/lvs/$name.spice]
-catch {exec {*}$magic $cq_root/scripts/magic/extract.tcl > $gen/extract.log 2>&1}
-catch {exec tclsh $cq_root/scripts/lvs.tcl $gen/lvs/$name.spice $dest/$name.cdl $name $gen/lvs.report $gen/lvs.txt > $gen/lvs.log 2>&1}
+catch {exec {*}$magic $cq_root/scripts/magic/extract.tcl > $gen/extract.log 2>@1}
+catch {exec tclsh $cq_root/scripts/lvs.tcl $gen/lvs/$name.spice $dest/$name.cdl $name $gen/lvs.report $gen/lvs.txt > $gen/lvs.log 2>@1}
 set ok 1
 foreach f {drc.txt lvs.txt} {
     set r [expr {[file exists $gen/$f] ? [string trim [read [set h [open $gen/$f]]]] : "FAIL no result"}]

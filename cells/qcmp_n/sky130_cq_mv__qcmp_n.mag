@@ -7,11 +7,11 @@ rect 0 380 1632 880
 << pwell >>
 rect 0 0 1632 380
 << mvndiff >>
-rect 32 47 518 131
+rect 32 47 518 191
 rect 1190 47 1514 131
 << mvpdiff >>
 rect 32 683 556 767
-rect 616 683 1152 767
+rect 616 673 1152 767
 << poly >>
 rect 94 21 194 470
 rect 94 461 494 793
@@ -119,8 +119,8 @@ string MASKHINTS_NSDM 0 0 1632 380
 string MASKHINTS_PSDM 0 380 1632 814
 string MASKHINTS_HVI 0 0 1632 814
 string MASKHINTS_HVNTM 0 0 1632 234
-string cq_size_XMN2+XMN1 n 32 518 47 131
+string cq_size_XMN2+XMN1 n 32 518 47 191
 string cq_size_XMD1 n 1190 1514 47 131
 string cq_size_XMP2 p 32 556 767 683
-string cq_size_XMP1+XMB p 616 1152 767 683
+string cq_size_XMP1+XMB p 616 1152 767 673
 << end >>

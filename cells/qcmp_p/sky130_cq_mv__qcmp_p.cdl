@@ -6,7 +6,7 @@
 .subckt sky130_cq_mv__qcmp_p A Y VGND VNB VPB VPWR
 XMB y2 VGND VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3.5
 XMD1 VGND VGND y2 VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
-XMN1 s A y2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.0
+XMN1 s A y2 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.72 l=1.0
 XMP1 s A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.8
 XMP2 Y s VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.4 l=0.5
 XMN2 Y s VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4.0

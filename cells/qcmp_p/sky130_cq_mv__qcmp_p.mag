@@ -8,7 +8,7 @@ rect 0 380 2016 880
 rect 0 0 2016 380
 << mvndiff >>
 rect 32 47 956 131
-rect 1016 47 1340 131
+rect 1016 47 1340 191
 << mvpdiff >>
 rect 32 487 256 767
 rect 638 683 922 767
@@ -134,7 +134,7 @@ string MASKHINTS_PSDM 0 380 2016 814
 string MASKHINTS_HVI 0 0 2016 814
 string MASKHINTS_HVNTM 0 0 2016 234
 string cq_size_XMN2 n 32 956 47 131
-string cq_size_XMN1 n 1016 1340 47 131
+string cq_size_XMN1 n 1016 1340 47 191
 string cq_size_XMP2 p 32 256 767 487
 string cq_size_XMP1 p 638 922 767 683
 string cq_size_XMB+XMD1 p 982 1968 767 683

@@ -84,7 +84,9 @@ Magic DRC, the KLayout deck or LVS, simulates R+C extraction at all five corners
 only if the worst |threshold − reference| drops (ties: ≥ 10 % faster); a kept size replaces the
 committed files only after `make CELL=<cell> test` passes on a copy. Logs in
 [reports/sizing/](reports/sizing/); start and final margins in reports/comparators.md
-(qcmp_n 0.039 V unchanged, qcmp_i 0.136 → 0.127 V, qcmp_p 0.079 → 0.074 V).
+(on the bias-current cells: qcmp_n 0.046 → 0.030 V, qcmp_p 0.060 → 0.050 V, both at their corner-spread floor;
+qcmp_i 0.136 → 0.127 V). The Q-decoders are sized through their comparators: a macro is a row of
+library cells, redrawn by `make decoder-layout` from the sized cells; its binary gates are fixed drives.
 
 ## Q-decoders
 

@@ -29,12 +29,14 @@ Measured at W/L 0.42 0.5 (n) and 0.42 0.5 (p): a lower Vth means the faster devi
 | nfet 0.42/4.0 | 0.768 | 0.808 | 0.728 | 0.685 | 0.851 |
 | nfet 0.445/0.5 | 0.740 | 0.810 | 0.668 | 0.585 | 0.895 |
 | nfet 0.445/1.0 | 0.758 | 0.810 | 0.705 | 0.641 | 0.875 |
+| nfet 0.72/0.5 | 0.768 | 0.835 | 0.702 | 0.628 | 0.909 |
+| nfet 0.72/1.0 | 0.780 | 0.827 | 0.733 | 0.679 | 0.881 |
 | pfet 0.42/0.5 | 0.868 | 0.950 | 0.787 | 1.006 | 0.730 |
-| pfet 0.42/0.75 | 0.917 | 0.979 | 0.856 | 1.028 | 0.805 |
 | pfet 0.42/0.8 | 0.920 | 0.981 | 0.861 | 1.029 | 0.812 |
-| pfet 0.42/1.0 | 0.935 | 0.988 | 0.882 | 1.034 | 0.836 |
 | pfet 0.42/2.0 | 0.947 | 0.999 | 0.900 | 1.029 | 0.866 |
 | pfet 0.42/3.5 | 0.950 | 0.995 | 0.909 | 1.025 | 0.876 |
+| pfet 0.47/0.75 | 0.921 | 0.981 | 0.861 | 1.031 | 0.810 |
+| pfet 0.47/1.0 | 0.939 | 0.992 | 0.886 | 1.038 | 0.840 |
 | pfet 0.55/0.5 | 0.872 | 0.947 | 0.796 | 1.002 | 0.741 |
 | pfet 1.4/0.5 | 0.915 | 0.977 | 0.852 | 1.026 | 0.803 |
 
@@ -44,21 +46,21 @@ First order, paper's assumptions (k_n = k_p, Vth = Vthn of the diode size) for t
 
 | cell | corner | v_x or v_y sim (V) | v_x or v_y first order (V) | threshold first order (V) | first order, Vthn != Vthp (V) | first stage sim (V) | threshold Y sim (V) | reference (V) | error (V) | margin to nearer level (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| qcmp_n | tt | 1.739 | 2.565 | 1.282 | 1.216 | 0.561 | 0.56 | 0.55 | 0.01 | 0.54 |
-| qcmp_n | ss | 1.735 | 2.494 | 1.247 | 1.175 | 0.551 | 0.549 | 0.55 | -0.001 | 0.549 |
-| qcmp_n | ff | 1.745 | 2.637 | 1.318 | 1.256 | 0.571 | 0.57 | 0.55 | 0.02 | 0.53 |
-| qcmp_n | sf | 1.837 | 2.722 | 1.361 | 1.147 | 0.521 | 0.521 | 0.55 | -0.029 | 0.521 |
-| qcmp_n | fs | 1.641 | 2.408 | 1.204 | 1.285 | 0.598 | 0.595 | 0.55 | 0.045 | 0.505 |
+| qcmp_n | tt | 1.730 | 2.565 | 1.282 | 1.216 | 0.552 | 0.551 | 0.55 | 0.001 | 0.549 |
+| qcmp_n | ss | 1.726 | 2.494 | 1.247 | 1.175 | 0.539 | 0.537 | 0.55 | -0.013 | 0.537 |
+| qcmp_n | ff | 1.736 | 2.637 | 1.318 | 1.256 | 0.565 | 0.565 | 0.55 | 0.015 | 0.535 |
+| qcmp_n | sf | 1.828 | 2.722 | 1.361 | 1.147 | 0.521 | 0.521 | 0.55 | -0.029 | 0.521 |
+| qcmp_n | fs | 1.633 | 2.408 | 1.204 | 1.285 | 0.581 | 0.579 | 0.55 | 0.029 | 0.521 |
 | qcmp_i | tt | - | - | 1.650 | 1.583 | 1.631 | 1.647 | 1.65 | -0.003 | 0.547 |
 | qcmp_i | ss | - | - | 1.650 | 1.578 | 1.626 | 1.639 | 1.65 | -0.011 | 0.539 |
 | qcmp_i | ff | - | - | 1.650 | 1.588 | 1.638 | 1.656 | 1.65 | 0.006 | 0.544 |
 | qcmp_i | sf | - | - | 1.650 | 1.436 | 1.5 | 1.523 | 1.65 | -0.127 | 0.423 |
 | qcmp_i | fs | - | - | 1.650 | 1.731 | 1.763 | 1.771 | 1.65 | 0.121 | 0.429 |
-| qcmp_p | tt | 1.826 | 0.868 | 2.084 | 2.018 | 2.741 | 2.747 | 2.75 | -0.003 | 0.547 |
-| qcmp_p | ss | 1.888 | 0.950 | 2.125 | 2.053 | 2.768 | 2.778 | 2.75 | 0.028 | 0.522 |
-| qcmp_p | ff | 1.763 | 0.787 | 2.044 | 1.982 | 2.709 | 2.713 | 2.75 | -0.037 | 0.513 |
-| qcmp_p | sf | 1.915 | 1.006 | 2.153 | 1.939 | 2.679 | 2.69 | 2.75 | -0.06 | 0.49 |
-| qcmp_p | fs | 1.736 | 0.730 | 2.015 | 2.096 | 2.803 | 2.807 | 2.75 | 0.057 | 0.493 |
+| qcmp_p | tt | 1.826 | 0.868 | 2.084 | 2.018 | 2.743 | 2.749 | 2.75 | -0.001 | 0.549 |
+| qcmp_p | ss | 1.888 | 0.950 | 2.125 | 2.053 | 2.769 | 2.779 | 2.75 | 0.029 | 0.521 |
+| qcmp_p | ff | 1.763 | 0.787 | 2.044 | 1.982 | 2.713 | 2.718 | 2.75 | -0.032 | 0.518 |
+| qcmp_p | sf | 1.915 | 1.006 | 2.153 | 1.939 | 2.689 | 2.701 | 2.75 | -0.049 | 0.501 |
+| qcmp_p | fs | 1.736 | 0.730 | 2.015 | 2.096 | 2.796 | 2.8 | 2.75 | 0.05 | 0.5 |
 
 Margin = distance from the threshold to the nearer adjacent quaternary level (levels at reference ± 0.55 V).
 
@@ -66,9 +68,9 @@ Margin = distance from the threshold to the nearer adjacent quaternary level (le
 
 | cell | reference (V) | thresholds tt/ss/ff/sf/fs (V) | worst margin (V) | within ± 0.275 at tt/ss | within goal ± 0.10 at all corners |
 |---|---|---|---|---|---|
-| qcmp_n | 0.55 | 0.560/0.549/0.570/0.521/0.595 | 0.505 | yes | yes |
+| qcmp_n | 0.55 | 0.551/0.537/0.565/0.521/0.579 | 0.521 | yes | yes |
 | qcmp_i | 1.65 | 1.647/1.639/1.656/1.523/1.771 | 0.423 | yes | no |
-| qcmp_p | 2.75 | 2.747/2.778/2.713/2.690/2.807 | 0.490 | yes | yes |
+| qcmp_p | 2.75 | 2.749/2.779/2.718/2.701/2.800 | 0.500 | yes | yes |
 
 ## Transfer curves
 
@@ -76,8 +78,8 @@ Margin = distance from the threshold to the nearer adjacent quaternary level (le
 
 ## Where first order is off, and why
 
-- v_x (qcmp_n) is on average -0.09 V from VDD - Vthn, v_y (qcmp_p) +0.09 V from |Vthp|: each diode carries the bias current (microamps, moderate to strong inversion), so it drops more than its zero-bias Vth, and its source sits well away from its body (VNB at 0 V under qcmp_n's diode at 1.7 V; VPB at 3.3 V over qcmp_p's at 1.8 V), so body effect raises its Vth further.
-- Thresholds: first order (k_n = k_p, v_i = v_x / 2 and its mirror) is off by 0.29 V on average (worst 0.55 V). k_n = k_p does not hold: the sizes are deliberately ratioed, and near the switching point the device working from the shifted rail is in weak or moderate inversion where the square law does not apply; qcmp_n's pfet also has its body at VDD while its source is at v_x (body effect). The simulated, extracted cells are what the band test uses.
+- v_x (qcmp_n) is on average -0.10 V from VDD - Vthn, v_y (qcmp_p) +0.09 V from |Vthp|: each diode carries the bias current (microamps, moderate to strong inversion), so it drops more than its zero-bias Vth, and its source sits well away from its body (VNB at 0 V under qcmp_n's diode at 1.7 V; VPB at 3.3 V over qcmp_p's at 1.8 V), so body effect raises its Vth further.
+- Thresholds: first order (k_n = k_p, v_i = v_x / 2 and its mirror) is off by 0.30 V on average (worst 0.55 V). k_n = k_p does not hold: the sizes are deliberately ratioed, and near the switching point the device working from the shifted rail is in weak or moderate inversion where the square law does not apply; qcmp_n's pfet also has its body at VDD while its source is at v_x (body effect). The simulated, extracted cells are what the band test uses.
 - The paper's one-diode form (v_x = VDD - Vth, v_i = (VDD - Vth)/2, mirror (VDD + Vth)/2) at these Vth, for reference:
 
 | corner | VDD - Vthn (V) | (VDD - Vthn)/2 (V) | Vthp (V) | (VDD + Vthp)/2 (V) |
@@ -97,16 +99,16 @@ From reports/sizing/<cell>.md (`make size CELL=<cell>`, scripts/size.tcl). Figur
 
 | cell | start W (um) | start max abs(th - ref) (V) | start margin (V) | start resolve (ns) | final W (um) | final max abs(th - ref) (V) | final margin (V) | final resolve (ns) | candidates | outcome |
 |---|---|---|---|---|---|---|---|---|---|---|
-| qcmp_n | XMN2+XMN1=0.42 XMD2+XMD1=0.42 XMP2=0.42 XMP1=0.42 | 0.039 | 0.511 | 603.9 | XMN2+XMN1=0.42 XMD2+XMD1=0.42 XMP2=0.42 XMP1=0.42 | 0.039 | 0.511 | 603.9 | 12 | start kept |
+| qcmp_n | XMN2+XMN1=0.42 XMD1=0.42 XMP2=0.42 XMP1+XMB=0.42 | 0.046 | 0.504 | 11.57 | XMN2+XMN1=0.72 XMD1=0.42 XMP2=0.42 XMP1+XMB=0.47 | 0.03 | 0.520 | 11.76 | 21 | committed |
 | qcmp_i | XMN1+XMN2=0.42 XMP1=0.55 XMP2=0.42 | 0.136 | 0.414 | 0.6504 | XMN1+XMN2=0.445 XMP1=0.55 XMP2=0.42 | 0.127 | 0.423 | 0.631 | 12 | committed |
-| qcmp_p | XMN2=0.42 XMN1=0.42 XMP2=1.4 XMP1=0.42 XMD2+XMD1=0.42 | 0.079 | 0.471 | > settle | XMN2=0.42 XMN1=0.42 XMP2=1.4 XMP1=0.42 XMD2+XMD1=0.52 | 0.074 | 0.476 | > settle | 22 | committed |
+| qcmp_p | XMN2=0.42 XMN1=0.42 XMP2=1.4 XMP1=0.42 XMB+XMD1=0.42 | 0.06 | 0.49 | 68.7 | XMN2=0.42 XMN1=0.72 XMP2=1.4 XMP1=0.42 XMB+XMD1=0.42 | 0.05 | 0.500 | 67.95 | 27 | committed |
 
 What limits it: half the spread between the corners is the floor of the figure for any change that moves every corner's threshold alike, as a width change nearly does (the logs show each move's per-corner shifts); where the figure stays above that floor, the width moves at hand shift the corner that sets the figure too little before a range ends (W >= 0.42 um, or a DRC reject such as qcmp_p's XMP2, whose contacts fill its width):
 
 | cell | lowest / highest threshold (corner) (V) | half spread (V) | final max abs(th - ref) (V) |
 |---|---|---|---|
-| qcmp_n | 0.521 (sf) / 0.595 (fs) | 0.037 | 0.045 |
+| qcmp_n | 0.521 (sf) / 0.579 (fs) | 0.029 | 0.029 |
 | qcmp_i | 1.523 (sf) / 1.771 (fs) | 0.124 | 0.127 |
-| qcmp_p | 2.690 (sf) / 2.807 (fs) | 0.059 | 0.060 |
+| qcmp_p | 2.701 (sf) / 2.800 (fs) | 0.050 | 0.050 |
 
-Within the ± 0.10 V goal at all corners: qcmp_n, qcmp_p; not: qcmp_i. qcmp_i is a plain ratioed inverter: its threshold moves one way at sf (fast nfet, slow pfet) and the other way at fs, and nothing in it tracks that, so sizing can only centre the spread. An untested idea for a variant that would do better: give it the self-reference the others have (a diode-connected device in each of its supply paths, so its shifted rails follow the device corners), at the cost of speed. The loop's logs above are for the sizes it was run on; the bias-current topology of qcmp_n and qcmp_p (see Topology) was drawn by hand after them, so their final rows may describe the earlier two-diode cells: the threshold table above is the current one. How the speed problem was found and what each remedy did: [reports/sizing/speed.md](sizing/speed.md) (`make size-speed`).
+Within the ± 0.10 V goal at all corners: qcmp_n, qcmp_p; not: qcmp_i. qcmp_i is a plain ratioed inverter: its threshold moves one way at sf (fast nfet, slow pfet) and the other way at fs, and nothing in it tracks that, so sizing can only centre the spread. An untested idea for a variant that would do better: give it the self-reference the others have (a diode-connected device in each of its supply paths, so its shifted rails follow the device corners), at the cost of speed. qcmp_n and qcmp_p were redrawn by hand with the bias-current topology (see Topology) and then sized by the loop again: their logs start from the hand-drawn sizes. How the speed problem was found and what each remedy did: [reports/sizing/speed.md](sizing/speed.md) (`make size-speed`).
