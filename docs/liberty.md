@@ -238,3 +238,9 @@ path and wiring is measured).
 qdec_dcvs (generated with this generator for the current cells; the macros' 20–40 minutes per
 corner did not fit in the session). `make -j3 liberty-update-ff liberty-update-fs` adds them
 (the cache keeps the other cells); `make liberty-regen` reports both files until then.
+
+**Open (pass cells):** nsw, tgsw and qlut2 are in the tt and ss files only (characterised from the
+committed sources and their extracted netlists, while the comparators were being rebuilt in the
+working tree); ff, sf and fs get them with the next full regeneration (`make -j3 liberty-update`,
+about an hour per corner for qlut2 on a busy machine). Until then `liberty_sta_qpaths` fails and
+names ff, sf, fs.
