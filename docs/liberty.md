@@ -24,9 +24,9 @@ after another. The committed file is replaced only when the whole corner succeed
 
 ### Windows: measured, not assumed
 
-A comparator's output needs anything from a nanosecond (qcmp_i) to tens of microseconds (qcmp_p
-at sf: its one-level rise takes 54 µs) and its internal node keeps moving long after the output
-has switched. So in the same session, before the tables, a **probe** steps each input group once
+A comparator's output needs anything from a nanosecond (qcmp_i) to some tens of nanoseconds
+(qcmp_p at ss; before the bias-current rework of qcmp_n and qcmp_p, tens of microseconds at sf),
+and a macro's outputs follow the slowest comparator inside it. So in the same session, before the tables, a **probe** steps each input group once
 rising and once falling at the slowest slew (1 ns) and largest load (50 fF), with 1 ms of room,
 and measures when each moved output passes its far slew threshold (80 % rising, 20 % falling).
 The window is three times the slowest of those times (at least three ramps of the slowest slew),
@@ -34,10 +34,10 @@ rounded up on a 1-2-5 ladder (rounding makes the deck, and so the numbers, repea
 whose output does not pass the threshold within 1 ms stops the corner with an error naming cell,
 pin, output and corner; a table point whose delay plus transition overruns its window does too.
 
-Measured windows (probe, current cells): inv/nand/nor/DCVS 10 ns; qcmp_i 20 ns; qcmp_n
-0.2–0.5 µs; qcmp_p 5 µs at tt and **0.2 ms at sf** (its one-level rise at sf: 35 µs at 72 ps /
-10 fF after the sizing loop's 0.52 µm diodes, 54 µs before); qdec and qdec_dcvs 0.1–0.5 µs,
-20 ns, and 2 µs (tt) / 0.1 ms (sf) for their three input steps. Starting every edge from its
+Measured windows (probe, current cells, `make -j5 liberty-update` at 13:05 on 2026-12-16): inv,
+nand, nor, buf and the DCVS cells 10 ns; qcmp_i 20 ns; qcmp_n 50 ns (100 ns at ss); qcmp_p 50 ns (ff)
+to 0.5 µs (ss); qdec, qdec_dcvs and qlut2's select pins 50 ns (ff) to 0.2 µs (ss); nsw 10–50 ns.
+Starting every edge from its
 DC state matters for qcmp_p: its fall after a 5 µs rest was ~20 % faster than after a long one
 (the old sequential stimulus gave 3.6 ns where the settled cell gave 4.9 ns at tt, before the
 resize).
@@ -234,13 +234,14 @@ part. What would: fewer than five instances per transient (one per load is the g
 the 16 configuration arcs as one representative — which the library does not do (each pin's own
 path and wiring is measured).
 
-**Open:** lib/sky130_cq_mv__ff.lib and __fs.lib hold the 16 cells without the macros qdec and
-qdec_dcvs (generated with this generator for the current cells; the macros' 20–40 minutes per
-corner did not fit in the session). `make -j3 liberty-update-ff liberty-update-fs` adds them
-(the cache keeps the other cells); `make liberty-regen` reports both files until then.
-
-**Open (pass cells):** nsw, tgsw and qlut2 are in the tt and ss files only (characterised from the
-committed sources and their extracted netlists, while the comparators were being rebuilt in the
-working tree); ff, sf and fs get them with the next full regeneration (`make -j3 liberty-update`,
-about an hour per corner for qlut2 on a busy machine). Until then `liberty_sta_qpaths` fails and
-names ff, sf, fs.
+**State of the committed files (2026-12-16, after the comparator rework).** tt, ss and sf: every
+cell, full tables, from `make -j5 liberty-update` (five corners at once on the 8-core machine, one
+core each, later sharing the machine with the ff/fs parts and a test run): tt and sf 1 h 56 min
+wall, ss about 2 h; qlut2 took about 1 h 40 min of each, its 16 configuration arcs (Cij → W) 6–7 min
+each, while the comparators and macros, with the bias-current comparators, now take minutes (windows
+above; qdec_dcvs was 26 min before). ff and fs: every cell **except qlut2**, regenerated in parts at the end of
+the session (`scripts/liberty.tcl -cache build/liberty/cache <corner> ...` on four groups of cells at
+once, merged with scripts/liberty_merge.tcl); qlut2's own runs (about 2 h each) did not finish in the
+session, so **`liberty_sta_qpaths` fails and names ff and fs** until `make -j2 liberty-update-ff
+liberty-update-fs` adds qlut2 (the cache keeps the other cells). (`-macro-groups 4` was meant to
+limit qlut2 to its QA/QB arcs; it does not apply to the pass-cell kinds: qlut2 still ran all 20 groups.)
