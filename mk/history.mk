@@ -7,7 +7,7 @@ TEST_EXTRA   += $(HIST_CHECKS) $(D)/qcmp_p_leaky_rail_history/result.txt
 .PHONY: history
 history: $(HIST_CHECKS)
 define history_rule
-$(B)/%/check/history_$(1).txt: $(B)/%/cell.pex.spice cells/%/cell.tcl scripts/comparator_history.tcl scripts/cells.tcl
+$(B)/%/check/history_$(1).txt: $(B)/%/cell.pex.spice cells/%/cell.tcl scripts/comparator_history.tcl scripts/size_sim.tcl scripts/cells.tcl
 	@mkdir -p $$(@D)
 	@$(TCLSH) scripts/comparator_history.tcl $$* $$< $(1) $(B)/$$*/history/$(1) $$@ > /dev/null 2>&1 || echo "FAIL history script error ($(B)/$$*/history/$(1))" > $$@
 	$$(call progress,$$*,history_$(1))

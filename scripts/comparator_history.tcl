@@ -7,10 +7,11 @@
 # edges, so later edges resolve late or not at all. The shifted rail's level at the end of the
 # first and the last pass is reported, to show its drift.
 # usage: comparator_history.tcl CELL PEX CORNER WORK RESULT
-source [file join [file dirname [info script]] cells.tcl]
+source [file join [file dirname [info script]] size_lib.tcl]
+source [file join [file dirname [info script]] size_sim.tcl]   ;# sz::refs, the comparators' references
 lassign $argv cell pex corner work result
 if {$result eq ""} { puts stderr "usage: comparator_history.tcl CELL PEX CORNER WORK RESULT"; exit 2 }
-set refs {qcmp_n 0.55 qcmp_i 1.65 qcmp_p 2.75}
+set refs $sz::refs
 set rails {qcmp_n x2 qcmp_p y2}
 if {![dict exists $refs $cell]} { puts stderr "error: $cell is not a comparator (known: [dict keys $refs])"; exit 2 }
 if {$corner ni $cq::corners} { puts stderr "error: unknown corner '$corner' (known: $cq::corners)"; exit 2 }
