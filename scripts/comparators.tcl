@@ -11,7 +11,7 @@ source [file join [file dirname [info script]] cells.tcl]
 source [file join [file dirname [info script]] plot.tcl]
 
 # reference and band of each comparator: the band is the middle half of the decision interval
-set comparators {qcmp_n 0.55 qcmp_i 1.65 qcmp_p 2.75}
+set comparators $cq::comparator_refs   ;# tech/template.tcl
 set band 0.275
 set goal 0.10
 set band_corners {tt ss}            ;# the test fails here; the other corners are reported

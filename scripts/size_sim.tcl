@@ -8,7 +8,7 @@
 #              rise and fall, each given `settle` ns (cells/<cell>/cell.tcl) to happen
 # One ngspice process per corner, CQ_SIZE_JOBS (default 2) at a time.
 namespace eval sz {}
-set sz::refs {qcmp_n 0.55 qcmp_i 1.65 qcmp_p 2.75}
+set sz::refs $cq::comparator_refs   ;# tech/template.tcl
 set sz::step_levels 0.55
 
 proc sz::bench {cell pex corner dir} {

@@ -11,6 +11,8 @@ namespace eval cq {
     variable li1_pitch    0.48            ;# one li1 track per site, pins sit on them
     variable li1_offset   0.24
     variable vdd          3.3
+    # each comparator's reference: the midpoint between two adjacent levels (1/6, 3/6, 5/6 of VDD)
+    variable comparator_refs {qcmp_n 0.55 qcmp_i 1.65 qcmp_p 2.75}
 
     # power rails: met1 centred on the row edge, li1 strap under it, one mcon per site
     variable rail_width   0.48

@@ -28,6 +28,7 @@ warning (none today; see "Open points" below).
 | `tracks` | 11 | met1 tracks per row |
 | `li1_pitch`, `li1_offset` | 0.48, 0.24 | li1 tracks at x = 0.24 + 0.48 k (the middle of each site). Signal pins are li1 with their centre line on an li1 track, so router access is the same in every cell; the rail mcons (one per site) sit on these tracks too |
 | `vdd` | 3.3 | thick-oxide (g5v0d10v5) supply for the quaternary levels |
+| `comparator_refs` | qcmp_n 0.55, qcmp_i 1.65, qcmp_p 2.75 | each comparator's reference: midpoint of two adjacent levels (1/6, 3/6, 5/6 VDD); read by the threshold, sizing and history checks |
 
 ## Power rails
 
