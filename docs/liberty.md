@@ -243,5 +243,5 @@ above; qdec_dcvs was 26 min before). ff and fs: every cell **except qlut2**, reg
 the session (`scripts/liberty.tcl -cache build/liberty/cache <corner> ...` on four groups of cells at
 once, merged with scripts/liberty_merge.tcl); qlut2's own runs (about 2 h each) did not finish in the
 session, so **`liberty_sta_qpaths` fails and names ff and fs** until `make -j2 liberty-update-ff
-liberty-update-fs` adds qlut2 (the cache keeps the other cells). (`-macro-groups 4` was meant to
-limit qlut2 to its QA/QB arcs; it does not apply to the pass-cell kinds: qlut2 still ran all 20 groups.)
+liberty-update-fs` adds qlut2 (the cache keeps the other cells). (`-macro-groups M` now limits
+every macro, qlut2 included, also without `-groups`; it did not then, and qlut2 ran all 20 groups.)
