@@ -127,6 +127,11 @@ foreach cell $cells {
         file mkdir $cache
         set kf $work/$cell.key
         set extra [expr {$kind($cell) in $qk::kinds ? " [slurp [file join [file dirname [info script]] liberty_qkinds.tcl]] settle [qk::settle $cell] $macro_groups" : ""}]
+        # complement pins (DCVS) have their own charge measured (they were written as 0 before)
+        if {$kind($cell) ni $qk::kinds && [dict size [dict get $info complements]]} { append extra " complement pins: charge through their own source" }
+        # pg_pins follow the netlist's ports (qdec's VPB/VNB were written though it has none)
+        # (qk::block always wrote the ports' pg_pins: qlut2's key stays)
+        if {$kind($cell) ni $qk::kinds && "VPB" ni [cq::subckt_ports $pex [cq::libcell $cell]]} { append extra " pg_pins: the ports'" }
         spit $kf "[slurp $work/$cell.pex.spice]\n[slurp [cq::cell_dir $cell]/cell.tcl]\n[slurp [cq::cell_dir $cell]/[cq::libcell $cell].v]\n$corner $slews $loads $max_groups $method $cq::vdd $cq::temperature$extra\n"
         set keyof($cell) [lindex [exec md5sum $kf] 0]
         if {[file exists $cache/$cell.$keyof($cell)]} { set cached($cell) [slurp $cache/$cell.$keyof($cell)] }
@@ -333,7 +338,14 @@ foreach cell $cells {
             }
             append d [instance $cell $k $drives 0.002p]
             append d ".meas tran qin_$k integ i(V${pin}_$k) from=$t0 to=[expr {$t0 + 5e-9}]\n"
-            set capk($cell,$pin) $k
+            set capm($cell,$pin) qin_$k
+            # its complement falls as it rises: the charge through the complement's own source
+            dict for {pn pt} $comps($cell) {
+                if {$pt ne $pin} continue
+                set meas qin_[string tolower $pn]_$k   ;# ngspice prints measurement names in lower case
+                append d ".meas tran $meas integ i(E${pn}_$k) from=$t0 to=[expr {$t0 + 5e-9}]\n"
+                set capm($cell,$pn) $meas
+            }
             incr k
         }
         spit $work/${cell}_c.cir "$d.end\n"
@@ -461,8 +473,9 @@ foreach cell [lsort $cells] {
         tap { append L "    is_physical : true;\n    dont_touch : true;\n" }
         fill { append L "    is_filler_cell : true;\n    dont_touch : true;\n" }
     }
-    set pgs [expr {$kind($cell) eq "tap" ? {VPWR VGND} : {VPWR VGND VPB VNB}}]
-    foreach pg $pgs {
+    # the cell's own power pins: a macro (qdec) ties its wells inside and has VPWR and VGND only
+    foreach pg {VPWR VGND VPB VNB} {
+        if {$pg ni $ports($cell)} continue
         set type [dict get {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} $pg]
         append L "    pg_pin ($pg) { voltage_name : $pg; pg_type : $type;[expr {$pg in {VPB VNB} ? " physical_connection : device_layer;" : ""}] }\n"
     }
@@ -484,7 +497,7 @@ foreach cell [lsort $cells] {
     }
     foreach p [concat $ins($cell) [dict keys $comps($cell)]] {
         set c 0.0
-        if {[info exists capk($cell,$p)]} { set c [expr {abs([get qin_$capk($cell,$p)]) / $vdd * 1e12}] }
+        if {[info exists capm($cell,$p)]} { set c [expr {abs([get $capm($cell,$p)]) / $vdd * 1e12}] }
         append L "    pin ($p) {\n      direction : input;\n      capacitance : [fmt $c];\n      related_power_pin : VPWR;\n      related_ground_pin : VGND;\n    }\n"
     }
     set oi 0

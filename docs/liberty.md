@@ -17,7 +17,8 @@ after another. The committed file is replaced only when the whole corner succeed
 | stimulus | every edge starts from the **DC operating point** of its initial state: one circuit per input step (one instance per load); for each slew and direction the input sources are altered and a transient of one window runs |
 | window | measured per input step and corner (below) |
 | internal energy | supply energy over the edge's window, minus C_load·VDD² on a rising output and minus the final state's static power over the window |
-| input capacitance | charge into the pin over the 5 ns after a 0–3.3 V edge of 0.1 ns (20–80 %), divided by 3.3 V (charge integration, not an AC sweep) |
+| input capacitance | charge into the pin over the 5 ns after a 0–3.3 V edge of 0.1 ns (20–80 %), divided by 3.3 V (charge integration, not an AC sweep); a complement pin (DCVS A_N, tgsw S_N) falls on its true pin's edge and gets the charge through its own source (the DCVS cells wrote 0 for them until 2026-12-16) |
+| pg_pins | the power pins of the cell's netlist: VPWR, VGND, VPB, VNB; a macro that ties its wells inside (qdec, qdec_dcvs) VPWR and VGND only; the tap VPWR and VGND |
 | leakage | supply current at the DC operating point of every input state (quaternary cells: every level combination), `when` conditions for binary cells; 0 for cells without devices (tap, fill) |
 | function | sum of products from the cell's Verilog model (Icarus), binary outputs only |
 | time step | KLU, reltol 1e-4, trtol 1; print and largest step window/20 |
@@ -195,53 +196,28 @@ kit file), one circuit per input step with the edge sources altered between tran
 instance built once), leakage from the DC point instead of a transient tail, and windows from
 the probe instead of a fixed 20 µs for every comparator-containing cell.
 
-Measured wall time (one core per corner, `OMP_NUM_THREADS=1`, three corners at once on the
-shared 8-core machine while other sessions ran, load 8–16), full generation of the 18
-characterised cells:
-
-| run | wall time | of which qdec_dcvs / qdec / dcvs_dec2to4 / dcvs_xor2 |
-|---|---|---|
-| tt, full | 49 min (2945 s) | 26 / 8 / 6 / 4.5 min |
-| ss, full | 49 min (2948 s) | about the same |
-| sf, full (other load) | 33 min (1985 s) | 14 / 7 / 5 / 2.5 min |
-| tt, ss after the comparator resize, cache | 18 min (1091 s, 1104 s) | only qcmp_i, qcmp_p, qdec, qdec_dcvs, dcvs_dec2to4 re-simulated |
-| make test subset (tt, `-groups 1 -macro-groups 0`) | 2 min (123 s) | |
-| make test re-simulation tt, ss (13 cells each) | 2–2.5 min each (111–142 s) | |
-
-So on 2 cores the five corners take about 2 × 49 ≈ 100 min on this busy machine (3 + 2 corners);
-a full regeneration does not fit in CI, which is why make test regenerates the subset above
-(measured above) and `make liberty-regen` / `make -j3 liberty-update` do the rest. After the
-sizing loop resized qcmp_i and qcmp_p, `liberty-update` with the block cache re-simulated only
-qcmp_i, qcmp_p, qdec, qdec_dcvs and dcvs_dec2to4 (its extraction had moved a last digit).
-
-### The pass cells (nsw, tgsw, qlut2)
-
-Measured the same way (one core, `OMP_NUM_THREADS=1`, load 8–10 from other sessions):
+Measured wall time, 2026-12-16, on an otherwise idle 8-core machine (one core per run,
+`OMP_NUM_THREADS=1`, seven runs at once plus a `make test -j1`), the current cells and generator:
 
 | run | wall time | notes |
 |---|---|---|
-| nsw + tgsw, one corner | 3–5 s | 4 timing groups, windows 10–20 ns |
-| qlut2, tt | 59 min (3527 s), 3.5 GB resident | QA/QB groups 1.5–2 min each (windows 2 µs: qcmp_p's rise), the 16 Cij groups 1.5–4 min each (windows 10 ns; the cost is the ~600 devices of five qlut2 instances per transient, not the window), capacitance + leakage 1.8 min |
-| qlut2, ss | about 62 min | QA/QB windows 20 µs, Cij 20 ns |
-| make test subset, nsw + tgsw + qlut2 (qlut2: pins, capacitance, leakage) | +1.8 min | |
-| make test re-simulation, qlut2's picked arc (C13 → W at tt) | ~1.5 min per corner | |
-| damage, four halved delays (inv_1, nsw, tgsw, qlut2) re-simulated | 1 min 50 s | |
-| OpenSTA pass-cell path, five corners | 5 s | |
+| the 20 cells other than qlut2, one corner (each of tt, ss, ff, sf, fs) | 30.5 min (1822–1836 s) | qdec_dcvs 11.5, qdec 7, tgsw 2.3, the DCVS cells 2.8, comparators 1.5 min; the rest seconds |
+| qlut2, ff / fs | 46 min (2749 s / 2775 s), 3.5 GB resident | QA/QB groups ~1 min each; the 16 Cij groups 100–140 s each (the cost is the ~600 devices of five qlut2 instances per transient, not the window) |
+| make test subset (tt, `-groups 1 -macro-groups 0`) | 2 min | |
+| make test re-simulation tt, ss (16 cells each) | 2–2.5 min each | qlut2's picked arc (C13 → W) ~1.5 min of it |
+| damage, four halved delays (inv_1, nsw, tgsw, qlut2) re-simulated | ~2 min | |
+| OpenSTA, five corners (row cells; pass-cell path) | 5 s each | |
 
-So qlut2 adds about an hour per corner, most of it in the 16 configuration arcs; the faster
-comparators will shrink the QA/QB part (their windows follow the probe and `settle`), not the Cij
-part. What would: fewer than five instances per transient (one per load is the grid), or measuring
-the 16 configuration arcs as one representative — which the library does not do (each pin's own
-path and wiring is measured).
+A corner is about 77 min of one core (30.5 + 46), so **the five corners take about 3 h 15 min on 2
+cores** (5 × 77 / 2), and 77 min on 5 free cores (`make -j5 liberty-update`). A full regeneration does not
+fit in CI, which is why make test regenerates the subset above and `make liberty-regen` /
+`make -j5 liberty-update` do the rest; the block cache (above) re-simulates only changed cells.
 
-**State of the committed files (2026-12-16, after the comparator rework).** tt, ss and sf: every
-cell, full tables, from `make -j5 liberty-update` (five corners at once on the 8-core machine, one
-core each, later sharing the machine with the ff/fs parts and a test run): tt and sf 1 h 56 min
-wall, ss about 2 h; qlut2 took about 1 h 40 min of each, its 16 configuration arcs (Cij → W) 6–7 min
-each, while the comparators and macros, with the bias-current comparators, now take minutes (windows
-above; qdec_dcvs was 26 min before). ff and fs: every cell **except qlut2**, regenerated in parts at the end of
-the session (`scripts/liberty.tcl -cache build/liberty/cache <corner> ...` on four groups of cells at
-once, merged with scripts/liberty_merge.tcl); qlut2's own runs (about 2 h each) did not finish in the
-session, so **`liberty_sta_qpaths` fails and names ff and fs** until `make -j2 liberty-update-ff
-liberty-update-fs` adds qlut2 (the cache keeps the other cells). (`-macro-groups M` now limits
-every macro, qlut2 included, also without `-groups`; it did not then, and qlut2 ran all 20 groups.)
+**State of the committed files (2026-12-16).** All five corners hold every cell with full tables.
+tt, ss and sf: the 20 cells other than qlut2 from a fresh run of this generator (not the cache),
+qlut2 from the earlier full `make -j5 liberty-update` (its netlist, settle and key unchanged since);
+ff and fs: the 20 cells and qlut2 from fresh runs of this generator, in two parts per corner
+(`scripts/liberty.tcl CORNER part.lib WORK cells...`, qlut2 alone in the second) merged with
+scripts/liberty_merge.tcl. Against the files they replaced, only the intended changes differ at every
+corner (scripts/same_liberty.tcl): the DCVS complement pins' capacitance (was 0), qdec's and
+qdec_dcvs's pg_pins, and qlut2 new at ff and fs; every other cell equal to 4 significant digits.
