@@ -238,9 +238,10 @@ proc mean {l} { expr {[tcl::mathop::+ {*}$l] / double([llength $l])} }
 set dx {}; set dy {}; set dt {}
 foreach corner $corners {
     set vn $vth($corner,[list n 0.42 0.5]); set vp $vth($corner,[list p 0.42 0.5])
-    lappend dx [expr {$vshift($corner,qcmp_n) - ($vdd - 2*$vn)}]
-    lappend dy [expr {$vshift($corner,qcmp_p) - 2*$vp}]
-    lappend dt [expr {$th($corner,qcmp_n) - ($vdd - 2*$vn)/2}] [expr {$th($corner,qcmp_p) - ($vdd + 2*$vp)/2}]
+    # against the one-diode first order of the table above (v_x = VDD - Vthn, v_y = |Vthp|)
+    lappend dx [expr {$vshift($corner,qcmp_n) - ($vdd - $vn)}]
+    lappend dy [expr {$vshift($corner,qcmp_p) - $vp}]
+    lappend dt [expr {$th($corner,qcmp_n) - ($vdd - $vn)/2}] [expr {$th($corner,qcmp_p) - ($vdd + $vp)/2}]
 }
 append r "\n## Where first order is off, and why\n\n"
 append r [format "- v_x (qcmp_n) is on average %+.2f V from VDD - Vthn, v_y (qcmp_p) %+.2f V from |Vthp|: each diode carries the bias current (microamps, moderate to strong inversion), so it drops more than its zero-bias Vth, and its source sits well away from its body (VNB at 0 V under qcmp_n's diode at 1.7 V; VPB at 3.3 V over qcmp_p's at 1.8 V), so body effect raises its Vth further.\n" [mean $dx] [mean $dy]]
@@ -250,7 +251,7 @@ foreach corner $corners {
     set vn $vth($corner,[list n 0.42 0.5]); set vp $vth($corner,[list p 0.42 0.5])
     append r [format "| %s | %.3f | %.3f | %.3f | %.3f |\n" $corner [expr {$vdd - $vn}] [expr {($vdd - $vn)/2}] $vp [expr {($vdd + $vp)/2}]]
 }
-append r "\n  With one diode the reference points land far from 0.55 and 2.75 V; that is why the cells stack two diodes.\n"
+append r "\n  At the zero-bias Vth the one-diode form lands far from 0.55 and 2.75 V; the drawn diodes, biased and body-affected, drop about twice that Vth (first bullet), which is what brings the thresholds to the references with one diode.\n"
 append r "- qcmp_i: a plain inverter's first-order point VDD/2 holds only for k_n = k_p; the drawn W/L ratio corrects for mobility. Its spread at sf/fs (one device fast, the other slow) is the largest of the three, because nothing in it tracks the skewed corners.\n"
 # the sizing loop's logs (reports/sizing/<cell>.md, `make size CELL=<cell>`): start and final
 append r "\n## Sizing loop: starting and final worst-corner margin\n\n"
@@ -290,7 +291,14 @@ if {[llength $corners] > 1} {
     append r "\nWithin the ± $goal V goal at all corners: [expr {[llength $in] ? [join $in {, }] : "none"}]; not: [expr {[llength $out] ? [join $out {, }] : "none"}]. "
     if {"qcmp_i" in $out} {
         append r "qcmp_i is a plain ratioed inverter: its threshold moves one way at sf (fast nfet, slow pfet) and the other way at fs, and nothing in it tracks that, so sizing can only centre the spread. "
-        append r "An untested idea for a variant that would do better: give it the self-reference the others have (a diode-connected device in each of its supply paths, so its shifted rails follow the device corners), at the cost of speed. "
+        # the others' self-reference in both of qcmp_i's supply paths: stage 1 would run between y2 and x2
+        set xs [lmap c $corners {set vshift($c,qcmp_n)}]; set ys [lmap c $corners {set vshift($c,qcmp_p)}]
+        set gaps [lmap c $corners {expr {$vshift($c,qcmp_n) - $vshift($c,qcmp_p)}}]
+        append r [format "The others' self-reference does not carry over as it is: one biased diode in each of qcmp_i's supply paths would leave its first stage between y2 and x2, and the measured x2 (qcmp_n, %.2f-%.2f V) lies %s y2 (qcmp_p, %.2f-%.2f V), %.2f to %.2f V apart corner by corner (table above), so the stage %s. " \
+            [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [expr {[tcl::mathfunc::max {*}$gaps] < 0 ? "below" : "against"}] \
+            [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}[lmap g $gaps {expr {abs($g)}}]] [tcl::mathfunc::max {*}[lmap g $gaps {expr {abs($g)}}]] \
+            [expr {[tcl::mathfunc::max {*}$gaps] < 0 ? "would have no supply at any corner" : "would have little headroom"}]]
+        append r "A variant that would track sf and fs (an idea, not simulated here): a first stage whose pull-up and pull-down are the same device type, e.g. an nfet input against a diode-connected nfet load, whose switching point (Vthn (1 - r) + r VDD) / (1 + r), r = sqrt(k_load / k_in), is VDD / 2 for r = 1 whatever Vthn; its costs are static current at the upper three levels, the load's body effect, and a first-stage gain near r that passes the restoring inverter's own corner shift to the input almost undivided. "
     }
     append r "qcmp_n and qcmp_p were redrawn by hand with the bias-current topology (see Topology) and then sized by the loop again: their logs start from the hand-drawn sizes. "
     append r "How the speed problem was found and what each remedy did: \[reports/sizing/speed.md\](sizing/speed.md) (`make size-speed`).\n"

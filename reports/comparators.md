@@ -78,8 +78,8 @@ Margin = distance from the threshold to the nearer adjacent quaternary level (le
 
 ## Where first order is off, and why
 
-- v_x (qcmp_n) is on average -0.10 V from VDD - Vthn, v_y (qcmp_p) +0.09 V from |Vthp|: each diode carries the bias current (microamps, moderate to strong inversion), so it drops more than its zero-bias Vth, and its source sits well away from its body (VNB at 0 V under qcmp_n's diode at 1.7 V; VPB at 3.3 V over qcmp_p's at 1.8 V), so body effect raises its Vth further.
-- Thresholds: first order (k_n = k_p, v_i = v_x / 2 and its mirror) is off by 0.30 V on average (worst 0.55 V). k_n = k_p does not hold: the sizes are deliberately ratioed, and near the switching point the device working from the shifted rail is in weak or moderate inversion where the square law does not apply; qcmp_n's pfet also has its body at VDD while its source is at v_x (body effect). The simulated, extracted cells are what the band test uses.
+- v_x (qcmp_n) is on average -0.83 V from VDD - Vthn, v_y (qcmp_p) +0.96 V from |Vthp|: each diode carries the bias current (microamps, moderate to strong inversion), so it drops more than its zero-bias Vth, and its source sits well away from its body (VNB at 0 V under qcmp_n's diode at 1.7 V; VPB at 3.3 V over qcmp_p's at 1.8 V), so body effect raises its Vth further.
+- Thresholds: first order (k_n = k_p, v_i = v_x / 2 and its mirror) is off by 0.70 V on average (worst 0.84 V). k_n = k_p does not hold: the sizes are deliberately ratioed, and near the switching point the device working from the shifted rail is in weak or moderate inversion where the square law does not apply; qcmp_n's pfet also has its body at VDD while its source is at v_x (body effect). The simulated, extracted cells are what the band test uses.
 - The paper's one-diode form (v_x = VDD - Vth, v_i = (VDD - Vth)/2, mirror (VDD + Vth)/2) at these Vth, for reference:
 
 | corner | VDD - Vthn (V) | (VDD - Vthn)/2 (V) | Vthp (V) | (VDD + Vthp)/2 (V) |
@@ -90,7 +90,7 @@ Margin = distance from the threshold to the nearer adjacent quaternary level (le
 | sf | 2.722 | 1.361 | 1.006 | 2.153 |
 | fs | 2.408 | 1.204 | 0.730 | 2.015 |
 
-  With one diode the reference points land far from 0.55 and 2.75 V; that is why the cells stack two diodes.
+  At the zero-bias Vth the one-diode form lands far from 0.55 and 2.75 V; the drawn diodes, biased and body-affected, drop about twice that Vth (first bullet), which is what brings the thresholds to the references with one diode.
 - qcmp_i: a plain inverter's first-order point VDD/2 holds only for k_n = k_p; the drawn W/L ratio corrects for mobility. Its spread at sf/fs (one device fast, the other slow) is the largest of the three, because nothing in it tracks the skewed corners.
 
 ## Sizing loop: starting and final worst-corner margin
@@ -111,4 +111,4 @@ What limits it: half the spread between the corners is the floor of the figure f
 | qcmp_i | 1.523 (sf) / 1.771 (fs) | 0.124 | 0.127 |
 | qcmp_p | 2.701 (sf) / 2.800 (fs) | 0.050 | 0.050 |
 
-Within the ± 0.10 V goal at all corners: qcmp_n, qcmp_p; not: qcmp_i. qcmp_i is a plain ratioed inverter: its threshold moves one way at sf (fast nfet, slow pfet) and the other way at fs, and nothing in it tracks that, so sizing can only centre the spread. An untested idea for a variant that would do better: give it the self-reference the others have (a diode-connected device in each of its supply paths, so its shifted rails follow the device corners), at the cost of speed. qcmp_n and qcmp_p were redrawn by hand with the bias-current topology (see Topology) and then sized by the loop again: their logs start from the hand-drawn sizes. How the speed problem was found and what each remedy did: [reports/sizing/speed.md](sizing/speed.md) (`make size-speed`).
+Within the ± 0.10 V goal at all corners: qcmp_n, qcmp_p; not: qcmp_i. qcmp_i is a plain ratioed inverter: its threshold moves one way at sf (fast nfet, slow pfet) and the other way at fs, and nothing in it tracks that, so sizing can only centre the spread. The others' self-reference does not carry over as it is: one biased diode in each of qcmp_i's supply paths would leave its first stage between y2 and x2, and the measured x2 (qcmp_n, 1.63-1.83 V) lies below y2 (qcmp_p, 1.74-1.92 V), 0.03 to 0.16 V apart corner by corner (table above), so the stage would have no supply at any corner. A variant that would track sf and fs (an idea, not simulated here): a first stage whose pull-up and pull-down are the same device type, e.g. an nfet input against a diode-connected nfet load, whose switching point (Vthn (1 - r) + r VDD) / (1 + r), r = sqrt(k_load / k_in), is VDD / 2 for r = 1 whatever Vthn; its costs are static current at the upper three levels, the load's body effect, and a first-stage gain near r that passes the restoring inverter's own corner shift to the input almost undivided. qcmp_n and qcmp_p were redrawn by hand with the bias-current topology (see Topology) and then sized by the loop again: their logs start from the hand-drawn sizes. How the speed problem was found and what each remedy did: [reports/sizing/speed.md](sizing/speed.md) (`make size-speed`).
