@@ -111,4 +111,4 @@ What limits it: half the spread between the corners is the floor of the figure f
 | qcmp_i | 1.523 (sf) / 1.771 (fs) | 0.124 | 0.127 |
 | qcmp_p | 2.701 (sf) / 2.800 (fs) | 0.050 | 0.050 |
 
-Within the ± 0.10 V goal at all corners: qcmp_n, qcmp_p; not: qcmp_i. qcmp_i is a plain ratioed inverter: its threshold moves one way at sf (fast nfet, slow pfet) and the other way at fs, and nothing in it tracks that, so sizing can only centre the spread. The others' self-reference does not carry over as it is: one biased diode in each of qcmp_i's supply paths would leave its first stage between y2 and x2, and the measured x2 (qcmp_n, 1.63-1.83 V) lies below y2 (qcmp_p, 1.74-1.92 V), 0.03 to 0.16 V apart corner by corner (table above), so the stage would have no supply at any corner. A variant that would track sf and fs (an idea, not simulated here): a first stage whose pull-up and pull-down are the same device type, e.g. an nfet input against a diode-connected nfet load, whose switching point (Vthn (1 - r) + r VDD) / (1 + r), r = sqrt(k_load / k_in), is VDD / 2 for r = 1 whatever Vthn; its costs are static current at the upper three levels, the load's body effect, and a first-stage gain near r that passes the restoring inverter's own corner shift to the input almost undivided. qcmp_n and qcmp_p were redrawn by hand with the bias-current topology (see Topology) and then sized by the loop again: their logs start from the hand-drawn sizes. How the speed problem was found and what each remedy did: [reports/sizing/speed.md](sizing/speed.md) (`make size-speed`).
+Within the ± 0.10 V goal at all corners: qcmp_n, qcmp_p; not: qcmp_i. qcmp_i is a plain ratioed inverter: its threshold moves one way at sf (fast nfet, slow pfet) and the other way at fs, and nothing in it tracks that, so sizing can only centre the spread. The others' self-reference does not carry over as it is: one biased diode in each of qcmp_i's supply paths would leave its first stage between y2 and x2, and the measured x2 (qcmp_n, 1.63-1.83 V) lies below y2 (qcmp_p, 1.74-1.92 V), 0.03 to 0.16 V apart corner by corner (table above), so the stage would have no supply at any corner. A variant that would do better (an idea, not simulated here): set the reference by a ratio instead of by device thresholds, e.g. a high-resistance poly divider at VDD / 2 into a differential pair; its error is then the pair's offset and the divider's mismatch, not the sf/fs skew, at the cost of a static divider and bias current and a larger cell. A same-type first stage (an nfet input against a diode-connected nfet load, switching at VDD / 2 for equal k whatever Vthn) does not help: its gain near 1 passes the restoring inverter's own sf/fs shift to the input. qcmp_n and qcmp_p were redrawn by hand with the bias-current topology (see Topology) and then sized by the loop again: their logs start from the hand-drawn sizes. How the speed problem was found and what each remedy did: [reports/sizing/speed.md](sizing/speed.md) (`make size-speed`).
