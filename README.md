@@ -103,7 +103,9 @@ DCVS pfet pair is sized so the nfet tree wins (measured at every corner).
 `make liberty` writes lib/sky130_cq_mv__{tt,ss,ff,sf,fs}.lib (committed), one ngspice session per
 corner; how quaternary pins are described, what `make test` regenerates and compares, and the
 re-simulation, OpenSTA and bad-input checks are in [docs/liberty.md](docs/liberty.md)
-(`make liberty-check` runs them alone; `make -j3 liberty-update` regenerates the committed tables).
+(`make liberty-check` runs them alone; `make -j5 liberty-update` regenerates the committed tables:
+about 77 min of one core per corner, 46 of them qlut2's, so about 3 h 15 min for five corners on 2 cores).
+Every cell is characterised at all five corners.
 
 ## Blocks
 
