@@ -126,7 +126,9 @@ clear error. Damaged copies in build/ that must be caught: a li1 spacing cut (Ma
 the only contact of a node removed (LVS), buf_2's inner node cut (LVS and simulation), a LEF pin
 moved off its shape, dcvs_dec2to4 with its two inputs swapped (LVS and simulation) and with Y1's
 pull-down contacts removed (one-hot check of the decoders' outputs), qdec with its middle tap replaced by
-an inverter (template check: taps inside macros).
+an inverter (template check: taps inside macros). The generated macros (qdec, qdec_dcvs, qlut2) must equal a
+fresh run of their generators (`mk/macros.mk`: a subcell changed without `make decoder-layout` /
+`make qlut2-layout` is named); damaged copy: qdec with its first instance moved by one site.
 
 ## Packages
 
