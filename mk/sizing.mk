@@ -29,7 +29,9 @@ $(D)/sizing_geometry_moved/result.txt: tests/cases/sizing_geometry_moved.tcl $(w
 	@mkdir -p $(@D)
 	@$(TCLSH) scripts/size_test.tcl geometry tests/cases/sizing_geometry_moved.tcl $(@D)/work $(@D)/check.txt > $(@D)/log 2>&1 || true
 	@$(call caught,$(@D)/check.txt,$@)
-reports/comparators.md: $(wildcard reports/sizing/*.md)
+# the comparators report reads the sizing logs; the speed study (reports/sizing/speed.md) is only
+# linked from it and is rewritten by make size-speed, not by make test
+reports/comparators.md: $(foreach c,$(SIZE_CELLS),reports/sizing/$(c).md)
 # what made the comparators fast: leaky rail, leaky rail + capacitor, biased rail (drawn)
 .PHONY: size-speed
 size-speed: reports/sizing/speed.md

@@ -215,7 +215,9 @@ fit in CI, which is why make test regenerates the subset above and `make liberty
 
 **State of the committed files (2026-12-16).** All five corners hold every cell with full tables.
 tt, ss and sf: the 20 cells other than qlut2 from a fresh run of this generator (not the cache),
-qlut2 from the earlier full `make -j5 liberty-update` (its netlist, settle and key unchanged since);
+qlut2 from the earlier full `make -j5 liberty-update` (its netlist, settle and key unchanged since;
+a fresh qlut2 run at tt, ss and sf, merged in, gave files equal to the committed ones in all 21 cells and
+172 arc groups to 4 significant digits, so every committed file equals a full fresh generation);
 ff and fs: the 20 cells and qlut2 from fresh runs of this generator, in two parts per corner
 (`scripts/liberty.tcl CORNER part.lib WORK cells...`, qlut2 alone in the second) merged with
 scripts/liberty_merge.tcl. Against the files they replaced, only the intended changes differ at every
