@@ -123,6 +123,8 @@ foreach cell $cells {
     }
     set devices($cell) [regexp -all -line {^X\S*\s.*sky130_fd_pr__} [slurp $pex]]
     canonical $pex $work/$cell.pex.spice
+    set ports($cell) [cq::subckt_ports $pex [cq::libcell $cell]]
+    if {$ports($cell) eq ""} { puts stderr "error: $pex has no subckt [cq::libcell $cell]"; exit 2 }
     if {$cache ne ""} {
         file mkdir $cache
         set kf $work/$cell.key
@@ -131,7 +133,7 @@ foreach cell $cells {
         if {$kind($cell) ni $qk::kinds && [dict size [dict get $info complements]]} { append extra " complement pins: charge through their own source" }
         # pg_pins follow the netlist's ports (qdec's VPB/VNB were written though it has none)
         # (qk::block always wrote the ports' pg_pins: qlut2's key stays)
-        if {$kind($cell) ni $qk::kinds && "VPB" ni [cq::subckt_ports $pex [cq::libcell $cell]]} { append extra " pg_pins: the ports'" }
+        if {$kind($cell) ni $qk::kinds && "VPB" ni $ports($cell)} { append extra " pg_pins: the ports'" }
         spit $kf "[slurp $work/$cell.pex.spice]\n[slurp [cq::cell_dir $cell]/cell.tcl]\n[slurp [cq::cell_dir $cell]/[cq::libcell $cell].v]\n$corner $slews $loads $max_groups $method $cq::vdd $cq::temperature$extra\n"
         set keyof($cell) [lindex [exec md5sum $kf] 0]
         if {[file exists $cache/$cell.$keyof($cell)]} { set cached($cell) [slurp $cache/$cell.$keyof($cell)] }
@@ -141,8 +143,6 @@ foreach cell $cells {
     set ins($cell) [lmap p [dict get $info inputs] {expr {[dict exists $comps($cell) $p] ? [continue] : $p}}]
     set outs($cell) [dict get $info outputs]
     set radix($cell) [expr {$kind($cell) eq "quaternary" ? 4 : 2}]
-    set ports($cell) [cq::subckt_ports $pex [cq::libcell $cell]]
-    if {$ports($cell) eq ""} { puts stderr "error: $pex has no subckt [cq::libcell $cell]"; exit 2 }
     set n [llength $ins($cell)]
     # input steps (groups of arcs measured on one instance), in order; -groups keeps the first N
     # -macro-groups applies to a macro on its own (without -groups); lim 0 with limited 0: every step
